@@ -21,3 +21,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf $(BUILD)
+
+# MAIN JOB AND TESTS
+.PHONY: deps slots4 pytest test
+
+deps:
+	@python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# Four slots at the typical corner, on the schematic with the logic in co-simulation.
+slots4: all
+	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
+	@grep '^kept:' build/signoff/ortolan_slot.sim.slots4/spec/slots4/tt/post.log
+
+pytest: deps
+	python3 -m pytest -q tests
+
+test: all deps pytest rtl_tb
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	  python3 benches/bench_times.py build/signoff/$$(basename $$config .toml)/report.json || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status

@@ -41,7 +41,7 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"memory: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

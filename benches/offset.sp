@@ -49,14 +49,16 @@ set num_threads=1
 save cmpn avdd
 
 * BINARY SEARCH
-* cmpn low (cmp high) means the input is above the offset. 11 passes over +/-25 mV
-* resolve 24 uV. Vectors that outlive a pass are kept in the const plot.
+* cmpn low (cmp high) means the input is above the offset. 8 passes over +/-16 mV
+* resolve 0.125 mV (0.08 LSB). Each pass starts from a reset: with the sources only
+* altered in place, the search wandered by 2.4 mV at tt. Vectors that outlive a pass are
+* kept in the const plot.
 setplot const
-let lo = -25m
-let hi = 25m
+let lo = -16m
+let hi = 16m
 let mid = 0
 let pass = 0
-while const.pass < 11
+while const.pass < 8
   let const.mid = (const.lo + const.hi) / 2
   alterparam vtest = $&const.mid
   reset
@@ -74,7 +76,7 @@ setplot const
 let offset_mv = (lo + hi) / 2 * 1e3
 * A search pinned at either end of its range is a failure, not an offset.
 let offset_lsb = abs(offset_mv) / 1.5625
-if abs(offset_mv) > 24.9
+if abs(offset_mv) > 15.9
   let offset_lsb = 1000
 end
 print offset_mv offset_lsb

@@ -46,9 +46,10 @@ def test_script_prints_figures(tmp_path):
     write(tmp_path, "after_zero -0.0002\nafter_positive -0.0006\nafter_negative 0.0001\n")
     result = run(tmp_path)
     assert result.returncode == 0
-    assert "memory_pos_mv = 0.4000" in result.stdout
-    assert "memory_neg_mv = 0.3000" in result.stdout
-    assert "memory_mv = 0.4000" in result.stdout
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["memory_pos_mv"]) == pytest.approx(0.4, rel=1e-3)
+    assert float(printed["memory_neg_mv"]) == pytest.approx(0.3, rel=1e-3)
+    assert float(printed["memory_mv"]) == pytest.approx(0.4, rel=1e-3)
 
 
 @pytest.mark.parametrize("text", [

@@ -10,7 +10,7 @@ ngspice limits the largest time step to TSTEP when TMAX is not given, so `tran 1
 
 ## Fix
 
-One conversion a slot (30 us) and `tran 20n`, which lets the step grow between edges. The run now takes about 1.6 min at slow_cold and prints 0.0128 mV instead of 0.0175 mV, both far under 0.78 mV. The tracking-step deck with the same change reads tau 78 ns instead of 80 ns.
+One conversion a slot (30 us) and `tran 20n`, which lets the step grow between edges. The run now takes 71 s (fast_hot) to 106 s (tt) of one core. At slow_cold it prints 0.0128 mV with `tran 20n` and 0.0175 mV with `tran 1n`. At this level the figure is set by the solver tolerance, and both are about 45 times under 0.78 mV. The tracking-step deck with the same change reads tau 78 ns instead of 80 ns.
 
 ## Runs
 
