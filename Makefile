@@ -36,7 +36,7 @@ slots4: all
 pytest: deps
 	python3 -m pytest -q tests
 
-test: all deps pytest rtl_tb
+test: all deps pytest rtl_tb sar_ctrl_synth
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). The plan was fixed where a case held, and the table keeps each case with its present result.
+
+Results name their bench. All of them come from the schematic with estimated wire loads and nominal devices, unless seeds are named, run through ``signoff sim`` or ``signoff run`` on ``signoff/ortolan_slot.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, present result
+   * - DR-1
+     - A +FS slot then a zero slot at slow_cold: 17 kohm of source and gate into 6.9 pF plus 25 ns of driver pull-up leave 2.3 mV on the blanking sample against 0.78 mV.
+     - serious
+     - The whole charge path is budgeted, (5 kohm + Ron) x Ctot plus the pull-up tau at most 109 ns at both slow corners. The pull-ups are sized apart from the pull-downs.
+     - ``memory`` at every corner: 0.013 mV at slow_cold, 0.0023 mV at slow_hot. ``tracking_tau``: 78 ns at slow_cold, 66 ns at slow_hot (budget 109 ns).
+   * - DR-2
+     - A minimum-length gate that meets DR-1 needs about 30 um a device, so Cp is 0.71% of Ctot and the gain error at code 960 is 3.2 LSB.
+     - serious
+     - sample_tg uses L = 0.25 um, where the kit's lower long-channel threshold gives the most conductance per um at slow_cold (58 uS/um against 18 at 0.13 um), W = 4.5 um. The PMOS well is tied to the input. The unit was moved to 3.2 um square, the largest that keeps flatness under 30 ns.
+     - ``ron_sweep`` at slow_cold: Ron at most 3.4 kohm. ``topplate_cap``: Cp/Ctot 0.34% to 0.44% against the 0.33% budget, missed after one attempt and listed as pending, with the half-size dummies carrying most of the gate part. ``slots4`` at fast_hot: 2 LSB against 3.
+   * - DR-3
+     - At code 960 only the PMOS conducts on one side and only the NMOS on the other, so their channel charges add differentially, 2.8 LSB at 30 um.
+     - serious
+     - Half-size dummies in opposite phase on the top-plate side, and an injection budget of 0.3 LSB.
+     - ``injection`` at the four-slot inputs: 0.17 LSB at tt, 0.29 LSB at fast_hot.
+   * - DR-4
+     - Comparator noise sized to 0.45 mV at slow_hot reads 0.69 to 0.74 mV at fast_hot.
+     - serious
+     - fast_hot is the design corner of the noise. The decision time is checked at slow_cold with the same node capacitance.
+     - ``comparator_noise`` at every corner: 0.20 to 0.34 mV, the largest at fast_hot. ``decision`` at slow_cold: 85 ns.
+   * - DR-5
+     - .noise of a StrongARM in evaluation has no DC point, so it finds the metastable point or a latched state.
+     - serious
+     - The integrating nodes are held at their mid-integration voltage from a transient at the same corner. The deck refuses a transient operating point and fails unless both input devices are in saturation with equal gm.
+     - ``comparator_noise`` prints both regions and gm at every corner. ``tests/test_comparator_noise.py`` has the known-answer test on a resistor-fed held node, within 2%.
+   * - DR-6
+     - With the latch pair one sigma off, decision 9 at 0.6 V and decision 0 at 0.2 V see offsets about 2.9 mV apart, which acts as a weight error.
+     - serious
+     - model_dnl takes the comparator offsets at 0.6, 0.4, 0.3 and 0.2 V at the sample's seed. The drift budget is a sigma of 0.25 LSB (0.39 mV).
+     - ``offset_cm`` at ten seeds at tt: sigma of the drift 0.47 mV, missed after one attempt and listed as pending. model_dnl is not built yet.
+   * - DR-7
+     - A tracking tau of 35 ns at the range ends and 110 ns at mid-scale lags a 10 kHz sine by up to 3.4 mV more at the zero crossings, near 54.6 dB.
+     - serious
+     - A flatness budget of 30 ns over the input range, and the model takes Ron against input at each corner.
+     - ``ron_sweep``: flatness 27.6 ns at slow_cold. The model is not built yet.
+   * - DR-8
+     - Code loaded from the decision register at the c0 edge that registers decision 0 gives a stale bit 0, and codes ending in 00 hide it.
+     - minor
+     - Bit 0 is taken from cmp at c0, and the four-slot codes are 961, 67, 602 and 381.
+     - ``slots4`` at every corner reads all four codes within 2 LSB. ``tb/sar_ctrl_tb.sv`` has blanking and kept samples one LSB apart and passes. rtl_bench is not built yet.
+   * - DR-9
+     - One frame after reset ends before antenna 3 is judged, and its power includes the array's power-up charge.
+     - minor
+     - slots4 runs from reset to one cycle after the fourth valid and averages power over conversions 2 to 8.
+     - ``slots4`` counts exactly four kept codes with sequence_errors 0 at every corner.
+   * - DR-10
+     - A signed worst memory prints -0.45 mV, which signoff refuses as a max met only by being negative.
+     - minor
+     - memory_mv is the larger magnitude of the two signs.
+     - ``tests/test_memory.py`` checks unequal values in both orders and a negative value.
+   * - DR-11
+     - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
+     - minor
+     - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
+     - CI prints the time of every bench run. slots4 took 4.6 to 5.1 minutes a corner with four runs sharing the machine.
+   * - R2-1
+     - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
+     - serious
+     - The row decision_time of the project's configuration: comparator and SR latch at 0.6 V common mode, 0.4 mV beyond the offset after the opposite decision, cmp correct within 150 ns, at every corner.
+     - ``decision``: 10 to 85 ns with no error, the slowest at slow_cold.
+   * - R2-2
+     - A sine at exactly 10 kHz repeats every five samples of an antenna, so the model's SNDR sees about 2/5 of the static error and reads 55.4 dB for a true 53.0 dB.
+     - serious
+     - The model's tone is coherent with a cycle count coprime with the record, 1639 cycles in 4096 samples per antenna (10.004 kHz).
+     - Not built yet. The rule stands in the pending entry of the model.
+   * - R2-3
+     - The model leaves out the signal-dependent charge injection of the sampling gate, so a cubic error of 1.5 LSB at the range ends turns a model reading of 54.5 dB into 53.7 dB.
+     - serious
+     - The model's characterization sweeps the differential held error of sample_tg with its real top-plate load against input at each corner and adds it to the sampled value.
+     - Not built yet. ``injection`` gives the held error at the four-slot inputs today, and the rule stands in the pending entry of the model.
+
+Cases worked that held, from the first reading, are a +0.70 V conversion, the first frame after reset, a +0.85 V overrange at slow_cold, a 0.1 LSB input at slow_cold, rst_n released 2 ns before an edge, held-plate leakage at fast_hot, the drivers fed from 1.08 V to 1.32 V logic with their PMOS sources at vref, and the power budget.

@@ -1,0 +1,60 @@
+# ortolan-slot
+
+ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are taken apart in code. Each conversion takes twelve clock cycles of 2.4 MHz, two of them tracking. The conversion controller is also the slot sequencer. Its modulo-four ring counter drives the four antenna enables, every dwell spends one conversion on blanking and one on a kept code, and every kept code carries a tag naming its antenna, so each antenna is sampled at 25 kS/s.
+
+The input is sampled on the top plates of two binary cap_cmim arrays of 512 units a side with monotonic switching. The comparator is a StrongARM latch with a PMOS input pair, because its common mode falls from 0.6 V to about 0.2 V during a conversion, followed by a NOR SR latch. The logic is synthesisable SystemVerilog on sg13g2_stdcell and is co-simulated with the transistors through ngspice d_cosim and Verilator. Every net between the logic and an analog block passes a kit stdcell simulated as transistors.
+
+```
+ vinp -5k- [sample_tg] -top_p-+- [cdac P] -botp<8:0>- [cdac_driver] <- dp<8:0> -+
+                              +- [comparator] -outp,outn- [sr_latch] -- cmp --->| sar_ctrl
+ vinn -5k- [sample_tg] -top_n-+- [cdac N] -botn<8:0>- [cdac_driver] <- dn<8:0> -| (SystemVerilog,
+                                   ^ cmp_clk                                    |  sg13g2_stdcell)
+          track ^                  +--------------------------------------------+
+                                   clk, rst_n -> code<9:0> tag<1:0> ant_en<3:0> valid
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells, estimated wire loads, nominal devices unless a seed is named), simulated by `signoff sim` or `signoff run` on `signoff/ortolan_slot.toml`. Nothing is drawn or extracted yet. The converter rows at every corner were taken from one `signoff sim signoff/ortolan_slot.toml slots4` run over the four corners; the block figures from `signoff sim` runs of each bench at each corner.
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|---|
+| four-slot code error (codes 961, 67, 602, 381) | 3 LSB | 2 | 1 | 1 | 2 | slots4, schematic |
+| kept codes | | 962, 65, 602, 381 | 962, 66, 602, 381 | 962, 66, 602, 381 | 963, 65, 602, 381 | slots4, schematic |
+| tag errors | 0 | 0 | 0 | 0 | 0 | slots4, schematic |
+| sequence errors | 0 | 0 | 0 | 0 | 0 | slots4, schematic |
+| analog power (avdd and vref) | 5 uW | 1.00 | 0.98 | 0.96 | 1.11 | slots4, schematic |
+| boundary stdcell power (dvdd) | printed | 0.18 | 0.14 | 0.13 | 0.58 | slots4, schematic |
+| slot memory | 0.78 mV | 0.00003 | 0.0023 | 0.013 | 0.00001 | memory, schematic |
+| comparator noise at 0.2 V common mode, an estimate from .noise | 0.6 mV rms | 0.27 | 0.28 | 0.20 | 0.34 | comparator_noise, schematic |
+| first decision, 0.4 mV beyond the offset after the opposite decision | 150 ns | 17.8 | 42.0 | 85.4 | 10.0 | decision, schematic |
+
+The dvdd figure holds only the boundary stdcells and the bridges' loads. The logic itself runs in Verilator and draws no power in the simulation.
+
+Rows not built yet stand in `signoff/pending` with their reasons: the DNL, SNDR and model-agreement rows need the real-number model, the logic rows need the logic bench, the reset test and the OpenROAD flow, and the drawn array has its own configuration to come. The offset stretch row runs at 30 mismatch seeds in CI.
+
+## Set-up and use
+
+Both commands build everything from source (xschem netlists, the Verilator co-simulation library) on a machine that has the tools below.
+
+| command | does |
+|---|---|
+| `make slots4` | the main job: the whole converter converting four slots at tt, printing the kept codes and tags |
+| `make test` | the tests of the project's measurement code, the logic testbench in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+
+`.ci/run` installs what CI needs (pytest, iverilog, rsync) and calls `make test`.
+
+The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells (sample_tg, cdac, cdac_driver, comparator, sr_latch) with symbols, and the generators of the two large schematics |
+| `spice/` | `sar_core.spice` with its estimated wire loads, one section per block, and `ortolan_slot.spice`, the converter with the logic in co-simulation |
+| `rtl/` | `sar_ctrl.sv`, the co-simulation wrapper and its make rules |
+| `tb/` | the Icarus testbench of sar_ctrl |
+| `benches/` | ngspice decks, their Python readers, and the generator of the front-end decks |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code |
+| `doc/` | the design review and the notes on design failures |
