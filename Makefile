@@ -45,3 +45,10 @@ test: all deps pytest rtl_tb sar_ctrl_synth
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# PLOTS OF THE DOCUMENTS
+.PHONY: plots
+plots: all
+	signoff sim signoff/ortolan_slot.toml ron_sweep
+	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
+	python3 doc/plots.py

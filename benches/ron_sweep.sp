@@ -37,5 +37,9 @@ echo "ron_min_kohm = $&ron_min_kohm"
 echo "ctot_pf = $&ctot_pf"
 echo "tracking_flatness_ns = $&tracking_flatness_ns"
 echo "tau_max_ns = $&tau_max_ns"
+let ron_kohm = ron / 1k
+set wr_singlescale
+set wr_vecnames
+wrdata ron_sweep.txt ron_kohm
 .endc
 .end

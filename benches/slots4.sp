@@ -52,11 +52,13 @@ cload_ant_en1 ant_en1 0 5f
 cload_ant_en0 ant_en0 0 5f
 cload_valid valid 0 5f
 
-.save v(xadc.track_a) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(tag0) v(tag1) v(ant_en0) v(ant_en1) v(ant_en2) v(ant_en3) i(vavdd) i(vvref) i(vdvdd)
+.save v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.track_a) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(tag0) v(tag1) v(ant_en0) v(ant_en1) v(ant_en2) v(ant_en3) i(vavdd) i(vvref) i(vdvdd)
 .control
 * One analysis only: in batch mode a .tran card would run a second time. tmax keeps steps between edges.
 tran 1n 41.4u 0 20n
 let track = v(xadc.track_a)
+let top_p = v(xadc.xcore.top_p)
+let top_n = v(xadc.xcore.top_n)
 let valid = v(valid)
 let code0 = v(code0)
 let code1 = v(code1)
@@ -79,7 +81,7 @@ let ivref = -i(vvref)
 let idvdd = -i(vdvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata slots4.txt track valid code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 tag0 tag1 ant0 ant1 ant2 ant3 iavdd ivref idvdd
+wrdata slots4.txt track valid code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 tag0 tag1 ant0 ant1 ant2 ant3 iavdd ivref idvdd top_p top_n
 quit
 .endc
 .end
