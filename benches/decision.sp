@@ -91,15 +91,12 @@ if q4 > half
   let errors = errors + 1
 end
 let decision_errors = errors
-let decision_ns = rise_ns
-if fall_ns > rise_ns
-  let decision_ns = fall_ns
-end
 * The opposite decision must have been taken, or the case was not tested.
+let opposite_taken = 1
 if q1 > half
-  let decision_ns = 1000
+  let opposite_taken = 0
 end
 let offset_mv = const.offset * 1e3
-print offset_mv rise_ns fall_ns decision_ns decision_errors
+print offset_mv rise_ns fall_ns decision_errors opposite_taken
 .endc
 .end

@@ -208,10 +208,7 @@ for code in codes:
                 f"meas tran held find difference at={t_meas*1e9:.3f}n",
                 f"let injection_{code}_lsb = (held - ({code} - 511.5) * 1.5625m) / 1.5625m",
                 f"echo \"injection_{code}_lsb = $&injection_{code}_lsb\"",
-                f"set error_{code} = $&injection_{code}_lsb", ""]
-control.append("let injection_lsb = 0")
-for code in codes:
-    control += [f"if abs($error_{code}) > injection_lsb", f"  let injection_lsb = abs($error_{code})", "end"]
-control += ["echo \"injection_lsb = $&injection_lsb\"", ".endc", ".end", ""]
+                ""]
+control += [".endc", ".end", ""]
 deck += "\n".join(control)
 write("injection.sp", deck)

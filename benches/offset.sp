@@ -2,6 +2,11 @@ converter offset under mismatch, binary search on the first comparison
 .include ../spice/sar_core.spice
 .param vcm=0.6 vtest=0
 
+* The comparator nodes hold a few femtofarads, far below the default chgtol of 10 fC, so
+* without this the strobe is integrated in steps of up to tmax and decisions under about
+* 1.5 mV come out of numerical error instead of the input.
+.option chgtol=1e-16
+
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -9,9 +14,11 @@ vrefs vrefi 0 {vref}
 rref vrefi vref 50
 
 * CONTROL THROUGH THE LOGIC'S BUFFERS
-* Two tracking cycles, then the c2 edge at 833.4 ns and the first strobe half a cycle later.
-vtrk trk 0 pwl(0 {vdd} 833.4n {vdd} 834.4n 0)
-vstb stb 0 pwl(0 {vdd} 1041.75n {vdd} 1042.75n 0)
+* The operating point is solved with track high, so the plates already sit at the input and
+* tracking is cut to 10 ns. The held difference settles within 6 ns of the falling track edge
+* and drifts by 10 nV over the full 208 ns hold, so the strobe follows 30 ns after sampling.
+vtrk trk 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vstb stb 0 pwl(0 {vdd} 40n {vdd} 41n 0)
 xbuftrk track trk dvdd 0 sg13g2_buf_2
 xbufstb cmp_clk stb dvdd 0 sg13g2_buf_2
 xbufdp8 dp8 0 dvdd 0 sg13g2_buf_2
@@ -44,39 +51,60 @@ xcore vinp vinn vref avdd 0 track cmp_clk dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp sar_core
 xrd cmpn cmp dvdd 0 sg13g2_inv_1
 
+* The operating point leaves the SR latch at its metastable point, and its state loads the
+* comparator outputs unevenly (about 0.1 mV input referred), so every pass starts with cmp low.
+.ic v(xcore.xlatch.qt)=0 v(xcore.xlatch.qb)={vdd}
+
 .control
 set num_threads=1
-save cmpn avdd
+save cmpn avdd xcore.top_p xcore.top_n xcore.outp xcore.outn
 
 * BINARY SEARCH
-* cmpn low (cmp high) means the input is above the offset. 8 passes over +/-16 mV
-* resolve 0.125 mV (0.08 LSB). Each pass starts from a reset: with the sources only
-* altered in place, the search wandered by 2.4 mV at tt. Vectors that outlive a pass are
-* kept in the const plot.
+* cmpn low (cmp high) means the input is above the offset. 8 passes over +/-16 mV resolve
+* 0.125 mV (0.08 LSB). Each pass is a fresh operating point and transient. Vectors that
+* outlive a pass are kept in the const plot.
 setplot const
 let lo = -16m
 let hi = 16m
 let mid = 0
 let pass = 0
+let unresolved = 0
 while const.pass < 8
   let const.mid = (const.lo + const.hi) / 2
   alterparam vtest = $&const.mid
   reset
-  tran 5n 1240n
-  meas tran qs find v(cmpn) at=1235n
-  if qs < v(avdd)[0] / 2
-    let const.hi = const.mid
-  else
-    let const.lo = const.mid
+  tran 1n 92n 0 5n
+  let half = v(avdd)[0] / 2
+  let held = v(xcore.top_p) - v(xcore.top_n)
+  let swing = v(xcore.outp) - v(xcore.outn)
+  meas tran held_v find held at=39n
+  meas tran swing_v find swing at=90n
+  meas tran cmpn_v find v(cmpn) at=90n
+  if abs(swing_v) < half
+    let const.unresolved = const.unresolved + 1
   end
+  let decision = 1
+  if cmpn_v > half
+    let decision = 0
+    let const.lo = const.mid
+  else
+    let const.hi = const.mid
+  end
+  let input_mv = const.mid * 1e3
+  let held_mv = held_v * 1e3
+  echo "pass $&const.pass input_mv $&input_mv held_mv $&held_mv cmp $&decision"
   let const.pass = const.pass + 1
 end
 
 setplot const
 let offset_mv = (lo + hi) / 2 * 1e3
-* A search pinned at either end of its range is a failure, not an offset.
 let offset_lsb = abs(offset_mv) / 1.5625
+* A search pinned at either end of its range, or a decision not resolved 50 ns after the
+* strobe, is a failure and not an offset.
 if abs(offset_mv) > 15.9
+  let offset_lsb = 1000
+end
+if unresolved > 0
   let offset_lsb = 1000
 end
 print offset_mv offset_lsb

@@ -36,41 +36,30 @@ vcomp_n comp_n 0 dc {vtop} ac 1
 
 .control
 set num_threads=1
-let cp_max = 0
-let ratio_max = 0
-let gate_max = 0
-let comparator_max = 0
-let wire_max = 0
-foreach level 0.6 0.2
-  alterparam vtop=$level
-  reset
-  ac lin 1 10k 10k
-  let scale = 1 / (2 * pi * 10k)
-  let cp_p = abs(imag(i(vcore_p))) * scale - abs(imag(i(varray_p))) * scale
-  let cp_n = abs(imag(i(vcore_n))) * scale - abs(imag(i(varray_n))) * scale
-  let ctot = abs(imag(i(varray_p))) * scale
-  let cgate = abs(imag(i(vgate))) * scale
-  let ccomparator = abs(imag(i(vcomp_p))) * scale
-  let cwire = cp_p - cgate - ccomparator
-  echo "level $level: cp_p $&cp_p cp_n $&cp_n ctot $&ctot gate $&cgate comparator $&ccomparator wire $&cwire"
-  let cp_side = max(cp_p, cp_n)
-  if cp_side > cp_max
-    let cp_max = cp_side
-    let ratio_max = 100 * cp_side / ctot
-    let gate_max = cgate
-    let comparator_max = ccomparator
-    let wire_max = cwire
-  end
-end
-let cp_ff = cp_max / 1f
-let cp_ratio_pct = ratio_max
-let cp_gate_ff = gate_max / 1f
-let cp_comparator_ff = comparator_max / 1f
-let cp_wire_ff = wire_max / 1f
-echo "cp_gate_ff = $&cp_gate_ff"
-echo "cp_comparator_ff = $&cp_comparator_ff"
-echo "cp_wire_ff = $&cp_wire_ff"
-echo "cp_ff = $&cp_ff"
-echo "cp_ratio_pct = $&cp_ratio_pct"
+let scale = 1 / (2 * pi * 10k)
+
+* LEVEL 0.6 V
+alterparam vtop=0.6
+reset
+ac lin 1 10k 10k
+let ctot_600_ff = abs(imag(i(varray_p))) * scale / 1f
+let cp_p_600_ff = abs(imag(i(vcore_p))) * scale / 1f - ctot_600_ff
+let cp_n_600_ff = abs(imag(i(vcore_n))) * scale / 1f - abs(imag(i(varray_n))) * scale / 1f
+let cp_gate_600_ff = abs(imag(i(vgate))) * scale / 1f
+let cp_comparator_600_ff = abs(imag(i(vcomp_p))) * scale / 1f
+let cp_wire_600_ff = cp_p_600_ff - cp_gate_600_ff - cp_comparator_600_ff
+print ctot_600_ff cp_p_600_ff cp_n_600_ff cp_gate_600_ff cp_comparator_600_ff cp_wire_600_ff
+
+* LEVEL 0.2 V
+alterparam vtop=0.2
+reset
+ac lin 1 10k 10k
+let ctot_200_ff = abs(imag(i(varray_p))) * scale / 1f
+let cp_p_200_ff = abs(imag(i(vcore_p))) * scale / 1f - ctot_200_ff
+let cp_n_200_ff = abs(imag(i(vcore_n))) * scale / 1f - abs(imag(i(varray_n))) * scale / 1f
+let cp_gate_200_ff = abs(imag(i(vgate))) * scale / 1f
+let cp_comparator_200_ff = abs(imag(i(vcomp_p))) * scale / 1f
+let cp_wire_200_ff = cp_p_200_ff - cp_gate_200_ff - cp_comparator_200_ff
+print ctot_200_ff cp_p_200_ff cp_n_200_ff cp_gate_200_ff cp_comparator_200_ff cp_wire_200_ff
 .endc
 .end

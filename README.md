@@ -31,6 +31,14 @@ Every figure below comes from the schematic (xschem leaf cells, estimated wire l
 
 The dvdd figure holds only the boundary stdcells and the bridges' loads. The logic itself runs in Verilator and draws no power in the simulation.
 
+![four slots at tt](doc/slots4_tt.png)
+
+The four-slot run at tt (schematic, `make plots`, which reruns slots4 at tt and draws this from its table). Each dwell holds a blanking and a kept conversion, and the enables rotate one cycle after the kept sample.
+
+![Ron of sample_tg](doc/ron_sweep.png)
+
+On-resistance of one sampling gate against input voltage at the four corners (schematic, ron_sweep through `make plots`). The peak near the 0.6 V common mode at slow_cold is the dead zone that sets the gate's length and width.
+
 Rows not built yet stand in `signoff/pending` with their reasons: the DNL, SNDR and model-agreement rows need the real-number model, the logic rows need the logic bench, the reset test and the OpenROAD flow, and the drawn array has its own configuration to come. The offset stretch row runs at 30 mismatch seeds in CI.
 
 ## Set-up and use
@@ -57,4 +65,4 @@ The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Veri
 | `benches/` | ngspice decks, their Python readers, and the generator of the front-end decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the notes on design failures under `doc/failures/`, and the plots with `plots.py`, which draws them |
