@@ -102,17 +102,8 @@ def common():
     for k in range(2, 12):
         t = (k + 0.5) * PERIOD
         pts += [(t, "{vdd}"), (t + 0.2e-9, "0"), ((k + 1) * PERIOD, "0"), ((k + 1) * PERIOD + 0.2e-9, "{vdd}")]
-    text = " ".join(f"{t*1e9:.3f}n {v}" for t, v in pts)
-    words = text.split(" ")
-    wrapped, line = [], "+ "
-    for i in range(0, len(words), 2):
-        pair = words[i] + " " + words[i + 1]
-        if len(line) + len(pair) > 90:
-            wrapped.append(line.rstrip()); line = "+ "
-        line += pair + " "
-    wrapped.append(line.rstrip())
     lines.append("vlogic_clock logic_clock 0 pwl(")
-    lines += wrapped[:-1] + [wrapped[-1] + f") r=0 td={START*1e9:.0f}n"]
+    lines.append(pwl(pts) + f") r=0 td={START*1e9:.0f}n")
     lines.append("xbuffer_clock cmp_clk logic_clock dvdd 0 sg13g2_buf_2")
     for side in "pn":
         for i in bits:
