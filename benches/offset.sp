@@ -2,9 +2,9 @@ converter offset under mismatch, binary search on the first comparison
 .include ../spice/sar_core.spice
 .param vcm=0.6 vtest=0
 
-* The comparator nodes hold a few femtofarads, far below the default chgtol of 10 fC, so
-* without this the strobe is integrated in steps of up to tmax and decisions under about
-* 1.5 mV come out of numerical error instead of the input.
+* The comparator nodes hold a few femtofarads, far below the default chgtol of 10 fC. With
+* the default the step hardly tightens during regeneration, and decisions under about 1.5 mV
+* follow numerical error instead of the input.
 .option chgtol=1e-16
 
 * SUPPLIES AND REFERENCE
@@ -52,7 +52,7 @@ xcore vinp vinn vref avdd 0 track cmp_clk dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 xrd cmpn cmp dvdd 0 sg13g2_inv_1
 
 * The operating point leaves the SR latch at its metastable point, and its state loads the
-* comparator outputs unevenly (about 0.1 mV input referred), so every pass starts with cmp low.
+* comparator outputs unevenly (0.11 mV input referred), so every pass starts with cmp low.
 .ic v(xcore.xlatch.qt)=0 v(xcore.xlatch.qb)={vdd}
 
 .control

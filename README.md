@@ -50,7 +50,7 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make slots4` | the main job: the whole converter converting four slots at tt, printing the kept codes and tags |
 | `make test` | the tests of the project's measurement code, the logic testbench in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 
-`.ci/run` installs what CI needs (pytest, iverilog, rsync) and calls `make test`.
+`.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing) and calls `make test`.
 
 The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
