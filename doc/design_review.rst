@@ -68,7 +68,7 @@ Results name their bench. All of them come from the schematic with estimated wir
      - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
      - minor
      - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
-     - CI prints the time of every bench run. slots4 took 4.6 to 5.1 minutes a corner with four runs sharing the machine.
+     - CI prints the time of every bench run. slots4 took 4.6 to 5.1 minutes a corner with four runs sharing the machine. The offset search takes about 45 s a sample, 23 core-minutes for its 30 samples.
    * - R2-1
      - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
      - serious

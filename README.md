@@ -28,6 +28,8 @@ Every figure below comes from the schematic (xschem leaf cells, estimated wire l
 | slot memory | 0.78 mV | 0.00003 | 0.0023 | 0.013 | 0.00001 | memory, schematic |
 | comparator noise at 0.2 V common mode, an estimate from .noise | 0.6 mV rms | 0.27 | 0.28 | 0.20 | 0.34 | comparator_noise, schematic |
 | first decision, 0.4 mV beyond the offset after the opposite decision | 150 ns | 17.8 | 42.0 | 85.4 | 10.0 | decision, schematic |
+| converter offset, nominal devices (stretch) | 4 LSB | 0.04 | | | | offset, schematic |
+| converter offset, seeds 1 to 4 (stretch) | 4 LSB | 2.4, 3.5, 2.0, 2.0 | | | | offset, schematic with mismatch |
 
 The dvdd figure holds only the boundary stdcells and the bridges' loads. The logic itself runs in Verilator and draws no power in the simulation.
 
@@ -39,7 +41,7 @@ The four-slot run at tt (schematic, `make plots`, which reruns slots4 at tt and 
 
 On-resistance of one sampling gate against input voltage at the four corners (schematic, ron_sweep through `make plots`). The peak near the 0.6 V common mode at slow_cold is the dead zone that sets the gate's length and width.
 
-Rows not built yet stand in `signoff/pending` with their reasons: the DNL, SNDR and model-agreement rows need the real-number model, the logic rows need the logic bench, the reset test and the OpenROAD flow, and the drawn array has its own configuration to come. The offset stretch row runs at 30 mismatch seeds in CI.
+Rows not built yet stand in `signoff/pending` with their reasons: the DNL, SNDR and model-agreement rows need the real-number model, the logic rows need the logic bench, the reset test and the OpenROAD flow, and the drawn array has its own configuration to come. The offset stretch row runs at 30 mismatch seeds in CI. The four-slot run keeps the simulator's default charge tolerance, which is listed as open in `signoff/pending` (see `doc/failures/slots4_step_control.md`).
 
 ## Set-up and use
 
