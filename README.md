@@ -15,7 +15,7 @@ The input is sampled on the top plates of two binary cap_cmim arrays of 512 unit
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, estimated wire loads, nominal devices unless a seed is named), simulated by `signoff sim` or `signoff run` on `signoff/ortolan_slot.toml`. Nothing is drawn or extracted yet. The converter rows at every corner were taken from one `signoff sim signoff/ortolan_slot.toml slots4` run over the four corners; the block figures from `signoff sim` runs of each bench at each corner.
+Every figure below comes from the schematic (xschem leaf cells, estimated wire loads, nominal devices unless a seed is named). Nothing is drawn or extracted yet. All of them are from one `signoff run signoff/ortolan_slot.toml` through `.ci/run` in a fresh clone, which ended SIGNOFF OPEN, and agree with the `signoff sim` runs of each bench made while designing.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from the schematic (xschem leaf cells, estimated wire l
 | comparator noise at 0.2 V common mode, an estimate from .noise | 0.6 mV rms | 0.27 | 0.28 | 0.20 | 0.34 | comparator_noise, schematic |
 | first decision, 0.4 mV beyond the offset after the opposite decision | 150 ns | 17.8 | 42.0 | 85.4 | 10.0 | decision, schematic |
 | converter offset, nominal devices (stretch) | 4 LSB | 0.04 | | | | offset, schematic |
-| converter offset, seeds 1 to 4 (stretch) | 4 LSB | 2.4, 3.5, 2.0, 2.0 | | | | offset, schematic with mismatch |
+| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 4.6, one seed over | | | | offset, schematic with mismatch |
 
 The dvdd figure holds only the boundary stdcells and the bridges' loads. The logic itself runs in Verilator and draws no power in the simulation.
 
