@@ -6,7 +6,9 @@ xcore vinp vinn vref avdd avss track_a cmp_clk_a dp_a8 dp_a7 dp_a6 dp_a5 dp_a4 d
 * LOGIC INPUTS
 xin_clk clk_i clk dvdd dvss sg13g2_buf_2
 xin_rst rst_n_i rst_n dvdd dvss sg13g2_buf_2
-xin_cmp cmp_n cmp dvdd dvss sg13g2_inv_1
+* cmp_n is held high while rst_n is low, so the logic input has a defined level even with the
+* SR latch resting at its metastable point in the operating point.
+xin_cmp cmp_n cmp rst_n_i dvdd dvss sg13g2_nand2_1
 
 * CONVERSION CONTROL IN CO-SIMULATION
 * Bridge edges and delays are set because XSPICE defaults to 1 ns. The logic adds no delay of its own, so
@@ -20,8 +22,11 @@ alogic_drive [track_d cmp_clk_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d 
 alogic_pins [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d tag1_d tag0_d ant_en3_d ant_en2_d ant_en1_d ant_en0_d valid_d] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 tag1 tag0 ant_en3 ant_en2 ant_en1 ant_en0 valid] from_logic
 
 * LOGIC OUTPUTS TO THE CORE
-xout_track track_a track_l dvdd dvss sg13g2_buf_2
-xout_cmp_clk cmp_clk_a cmp_clk_l dvdd dvss sg13g2_buf_2
+* d_cosim drives its outputs low until the logic's first event, which leaves the top plates
+* floating and the comparator evaluating equal inputs in the operating point. rst_n therefore
+* forces tracking and comparator reset in the boundary cells themselves (Y = A_N | !B).
+xout_track track_a track_l rst_n_i dvdd dvss sg13g2_nand2b_2
+xout_cmp_clk cmp_clk_a cmp_clk_l rst_n_i dvdd dvss sg13g2_nand2b_2
 xout_dp8 dp_a8 dp8_l dvdd dvss sg13g2_buf_2
 xout_dp7 dp_a7 dp7_l dvdd dvss sg13g2_buf_2
 xout_dp6 dp_a6 dp6_l dvdd dvss sg13g2_buf_2
