@@ -6,9 +6,10 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists clean
-all: netlists cosim
+all: netlists cosim layout
 
 include rtl/cosim.mk
+include layout/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -23,7 +24,7 @@ clean:
 	rm -rf $(BUILD)
 
 # MAIN JOB AND TESTS
-.PHONY: deps slots4 pytest test
+.PHONY: deps slots4 slots4_tolerance pytest test
 
 deps:
 	@python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest numpy
@@ -32,6 +33,16 @@ deps:
 slots4: all
 	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
 	@grep '^kept:' build/signoff/ortolan_slot.sim.slots4/spec/slots4/tt/post.log
+
+# slots4 at tt with its own charge tolerance (1e-16) and with the simulator's default, timed.
+# The default run uses copies of the deck and the configuration without the tolerance line.
+slots4_tolerance: all
+	@mkdir -p $(BUILD)/tolerance
+	sed -e '/^\.option chgtol=1e-16$$/d' -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/slots4.sp > $(BUILD)/tolerance/slots4_default.sp
+	sed 's#"benches/slots4.sp"#"$(BUILD)/tolerance/slots4_default.sp"#' signoff/ortolan_slot.toml > $(BUILD)/tolerance/slots4_default.toml
+	@! grep -q chgtol $(BUILD)/tolerance/slots4_default.sp && grep -q slots4_default.sp $(BUILD)/tolerance/slots4_default.toml
+	/usr/bin/time -f 'chgtol=1e-16: %e s' signoff sim signoff/ortolan_slot.toml slots4 --corner tt
+	/usr/bin/time -f 'default tolerance: %e s' signoff sim $(BUILD)/tolerance/slots4_default.toml slots4 --corner tt
 
 pytest: deps
 	python3 -m pytest -q tests
@@ -47,8 +58,11 @@ test: all deps pytest rtl_tb sar_ctrl_synth
 	exit $$status
 
 # PLOTS OF THE DOCUMENTS
-.PHONY: plots
-plots: all
+.PHONY: plots plot_deps
+plot_deps:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+
+plots: all plot_deps layout_plot
 	signoff sim signoff/ortolan_slot.toml ron_sweep
 	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
 	python3 doc/plots.py
