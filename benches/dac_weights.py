@@ -111,6 +111,7 @@ def figures(couplings):
         "cp_gnd_p_ff": cp_gnd["p"] * 1e15,
         "cp_gnd_n_ff": cp_gnd["n"] * 1e15,
         "cpn_ff": cpn * 1e15,
+        "cp_gain_ff": (max(cp_gnd.values()) + 2 * cpn) * 1e15,
         "cross_ff": cross * 1e15,
         "weight_error_lsb": max(abs(value) for value in errors.values()),
     }

@@ -22,11 +22,6 @@ xwire_vinp vinp avss cparasitic c=5f
 xwire_vinn vinn avss cparasitic c=5f
 xwire_track track avss cparasitic c=10f
 
-* WIRES CDAC
-* Top-plate mesh over the array: about 150 um of metal4 a side.
-xwire_array_top_p top_p avss cparasitic c=3f
-xwire_array_top_n top_n avss cparasitic c=3f
-
 * WIRES CDAC_DRIVER
 xwire_botp8 botp[8] avss cparasitic c=8f
 xwire_botp7 botp[7] avss cparasitic c=8f

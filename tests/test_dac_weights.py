@@ -121,6 +121,16 @@ def test_fixed_net_capacitance_leaves_out_the_terminating_unit():
         (0.2 * UNIT + 0.2 * UNIT / 511) * 1e15, rel=1e-6)
 
 
+@pytest.mark.parametrize("heavier, lighter", [("p", "n"), ("n", "p")])
+def test_gain_term_counts_the_coupling_twice_on_the_heavier_side(heavier, lighter):
+    values = couplings(cpn=3e-15, avss=2e-15)
+    values[(heavier, "vss")] += 5e-15
+    values[(heavier, f"vt{heavier}")] += 5e-15
+    result = dac_weights.figures(values)
+    assert result[f"cp_gnd_{heavier}_ff"] - result[f"cp_gnd_{lighter}_ff"] == pytest.approx(5.0, rel=1e-6)
+    assert result["cp_gain_ff"] == pytest.approx(result[f"cp_gnd_{heavier}_ff"] + 6.0, rel=1e-9)
+
+
 def test_coupled_top_plates_attenuate_the_step():
     coupled = couplings(cpn=10e-15)
     weights, _, cpn, _ = dac_weights.array_figures(coupled)
