@@ -1,12 +1,15 @@
-topplate_cap: top-plate parasitic of sar_core, gate, comparator input and wires
-* Each side is driven with its DC level plus a small AC signal while holding,
-* comparator in reset. Cp is the top-plate capacitance minus the array's own.
+topplate_cap: top-plate parasitic of sar_core against the switchable array, gate, comparator input and wires
+* The top plates carry AC in antiphase while holding, comparator in reset, so the current
+* into each is its capacitance to fixed nets plus twice the coupling to the other side.
+* A second run moves vref alone: the drivers pass it to every switched bottom plate, so the
+* current is the capacitance that switching moves, wiring to the bottom plates included.
+* Ctot is that times 512/511 (the terminating unit does not switch), and Cp is the rest.
 .include ../spice/sar_core.spice
 .param vtop=0.6
 
 * SUPPLIES AND CONTROLS
 vsupply avdd 0 {vdd}
-vreference vref 0 {vref}
+vreference vref 0 dc {vref} ac 0
 vtrack track 0 0
 vclock cmp_clk 0 {vdd}
 vinp vinp 0 0.6
@@ -18,12 +21,7 @@ xcore vinp vinn vref avdd 0 track cmp_clk
 + low low low low low low low low low
 + low low low low low low low low low cmp sar_core
 vcore_p xcore.top_p 0 dc {vtop} ac 1
-vcore_n xcore.top_n 0 dc {vtop} ac 1
-
-* ARRAY ALONE
-xarray array_p array_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
-varray_p array_p 0 dc {vtop} ac 1
-varray_n array_n 0 dc {vtop} ac 1
+vcore_n xcore.top_n 0 dc {vtop} ac 1 180
 
 * GATE ALONE
 xgate vinp gate_out track avdd 0 sample_tg
@@ -32,33 +30,71 @@ vgate gate_out 0 dc {vtop} ac 1
 * COMPARATOR ALONE
 xcomparator comp_p comp_n cmp_clk comp_outp comp_outn avdd 0 comparator
 vcomp_p comp_p 0 dc {vtop} ac 1
-vcomp_n comp_n 0 dc {vtop} ac 1
+vcomp_n comp_n 0 dc {vtop} ac 1 180
 
 .control
 set num_threads=1
-let scale = 1 / (2 * pi * 10k)
 
 * LEVEL 0.6 V
 alterparam vtop=0.6
 reset
 ac lin 1 10k 10k
-let ctot_600_ff = abs(imag(i(varray_p))) * scale / 1f
-let cp_p_600_ff = abs(imag(i(vcore_p))) * scale / 1f - ctot_600_ff
-let cp_n_600_ff = abs(imag(i(vcore_n))) * scale / 1f - abs(imag(i(varray_n))) * scale / 1f
-let cp_gate_600_ff = abs(imag(i(vgate))) * scale / 1f
-let cp_comparator_600_ff = abs(imag(i(vcomp_p))) * scale / 1f
+let scale = 1 / (2 * pi * 10k)
+let units = 512 / 511
+let total_p = abs(imag(i(vcore_p))) * scale / 1f
+let total_n = abs(imag(i(vcore_n))) * scale / 1f
+set total_p = $&total_p
+set total_n = $&total_n
+let gate = abs(imag(i(vgate))) * scale / 1f
+let comparator = abs(imag(i(vcomp_p))) * scale / 1f
+set cp_gate = $&gate
+set cp_comparator = $&comparator
+alter @vcore_p[acmag] = 0
+alter @vcore_n[acmag] = 0
+alter @vreference[acmag] = 1
+ac lin 1 10k 10k
+let scale = 1 / (2 * pi * 10k)
+let units = 512 / 511
+let ctot_p = abs(imag(i(vcore_p))) * scale / 1f * units
+let ctot_n = abs(imag(i(vcore_n))) * scale / 1f * units
+let ctot_600_ff = ctot_p
+let cp_p_600_ff = $total_p - ctot_p
+let cp_n_600_ff = $total_n - ctot_n
+let cp_gate_600_ff = $cp_gate
+let cp_comparator_600_ff = $cp_comparator
 let cp_wire_600_ff = cp_p_600_ff - cp_gate_600_ff - cp_comparator_600_ff
 print ctot_600_ff cp_p_600_ff cp_n_600_ff cp_gate_600_ff cp_comparator_600_ff cp_wire_600_ff
 
 * LEVEL 0.2 V
 alterparam vtop=0.2
 reset
+alter @vcore_p[acmag] = 1
+alter @vcore_n[acmag] = 1
+alter @vreference[acmag] = 0
 ac lin 1 10k 10k
-let ctot_200_ff = abs(imag(i(varray_p))) * scale / 1f
-let cp_p_200_ff = abs(imag(i(vcore_p))) * scale / 1f - ctot_200_ff
-let cp_n_200_ff = abs(imag(i(vcore_n))) * scale / 1f - abs(imag(i(varray_n))) * scale / 1f
-let cp_gate_200_ff = abs(imag(i(vgate))) * scale / 1f
-let cp_comparator_200_ff = abs(imag(i(vcomp_p))) * scale / 1f
+let scale = 1 / (2 * pi * 10k)
+let units = 512 / 511
+let total_p = abs(imag(i(vcore_p))) * scale / 1f
+let total_n = abs(imag(i(vcore_n))) * scale / 1f
+set total_p = $&total_p
+set total_n = $&total_n
+let gate = abs(imag(i(vgate))) * scale / 1f
+let comparator = abs(imag(i(vcomp_p))) * scale / 1f
+set cp_gate = $&gate
+set cp_comparator = $&comparator
+alter @vcore_p[acmag] = 0
+alter @vcore_n[acmag] = 0
+alter @vreference[acmag] = 1
+ac lin 1 10k 10k
+let scale = 1 / (2 * pi * 10k)
+let units = 512 / 511
+let ctot_p = abs(imag(i(vcore_p))) * scale / 1f * units
+let ctot_n = abs(imag(i(vcore_n))) * scale / 1f * units
+let ctot_200_ff = ctot_p
+let cp_p_200_ff = $total_p - ctot_p
+let cp_n_200_ff = $total_n - ctot_n
+let cp_gate_200_ff = $cp_gate
+let cp_comparator_200_ff = $cp_comparator
 let cp_wire_200_ff = cp_p_200_ff - cp_gate_200_ff - cp_comparator_200_ff
 print ctot_200_ff cp_p_200_ff cp_n_200_ff cp_gate_200_ff cp_comparator_200_ff cp_wire_200_ff
 .endc

@@ -84,5 +84,65 @@ Results name their bench. All of them come from the schematic with estimated wir
      - serious
      - The model's characterization sweeps the differential held error of sample_tg with its real top-plate load against input at each corner and adds it to the sampled value.
      - Not built yet. ``injection`` gives the held error at the four-slot inputs today, and the rule stands in the pending entry of the model.
+   * - R3-1
+     - slots4 at ff, 1.08 V, 85 C (bcs) and at ff, 1.32 V, -40 C (wcs) aborts before its first step with analog/event-driven alternations at the cmp_n bridge, and at ss, 1.08 V, 85 C with bcs passives it stays in its operating-point passes. Until the logic's first event d_cosim drives track and cmp_clk low, so the top plates float, the comparator evaluates equal inputs and the SR latch rests on the bridge threshold.
+     - serious
+     - rst_n forces the start state in the boundary stdcells, which are transistors and act in the operating point: track and cmp_clk leave the logic through sg13g2_nand2b_2 (Y = A_N or not rst_n), and cmp enters it through an sg13g2_nand2_1 with rst_n, which holds cmp_n high during reset.
+     - ``slots4`` at tt and at the three crossings converges with no fallback note and reads its four codes within 2 LSB on the schematic array. The row ``four_slots_low_supply`` runs slots4 at fast_hot with vdd = 1.08 V in CI: RESULT_LOW.
+   * - R3-2
+     - With ``chgtol=1e-16``, the tolerance that the offset search needs, slots4 at tt never left its operating-point passes, so the four-slot codes rested on the default tolerance.
+     - serious
+     - R3-1 first. ``make slots4_tolerance`` runs slots4 at tt with both tolerances, and slots4 sets the tight one in its own deck.
+     - Schematic array, both tolerances: 963, 65, 602, 381, in 153 s (default) and 294 s (1e-16). CI runs the tight tolerance. The record is in doc/failures/slots4_step_control.md.
+   * - R3-3
+     - Inputs nearer the range ends read 2 LSB off at every corner on the schematic (Cp/Ctot 0.34% to 0.44%), and the drawn array adds to it.
+     - serious
+     - Attempts 2 and 3 on the sampling gate: the NMOS body in an isolated p-well, switched to the input while tracking and to avss while holding, 3.2 um devices, and 0.3-size dummies drawn in the top-plate diffusion. The gate's part fell from 22 to 26 fF to 10 to 13 fF.
+     - ``topplate_cap`` now drives the top plates in antiphase and takes Ctot from the switchable capacitance, so Cpn counts twice: 0.54% to 0.67% on the extracted array, still over the 0.33% budget and listed. ``slots4`` on the extracted array: RESULT_SLOTS4.
+   * - R3-4
+     - The gate fault (sampling PMOS on track) makes the PMOS conduct in hold, and memory may read near zero.
+     - serious
+     - The fault is planted as ``tests/faults/gate_polarity.patch`` and aimed at slot_memory, which the run shows to fail.
+     - Memory with the fault on the extracted array: 46 mV at slow_cold and 0.89 mV at slow_hot (0.00015 mV at tt, so tt alone would miss it). CI catches it: RESULT_FAULT.
+   * - R3-5
+     - ``make plots`` imports matplotlib, which nothing installs.
+     - minor
+     - ``make plots`` installs matplotlib from PyPI where it is missing.
+     - Reading the Makefile. ``make plots`` was not run on a fresh machine.
+   * - R3-6
+     - The README has no port table.
+     - minor
+     - A port table, and every figure says schematic or extracted with its run.
+     - Reading.
+   * - DA-1
+     - A fault written into the array's schematic reaches no simulation once the extracted array is put back.
+     - serious
+     - The model's circuit fault moves to a block that stays schematic and that the model characterizes: a comparator input device at a tenth of its width.
+     - Not planted yet. It stands in signoff/pending as fault_comparator_sizing, to be planted with the model.
+   * - DA-2
+     - Coupling between top_p and top_n counts twice in the gain.
+     - serious
+     - A dummy column stands on the centre line, each side's top-plate straps stay over their own units, and the budget is Cp,gnd + 2 Cpn at 11 fF a side.
+     - ``dac_weights`` on the extracted array: Cpn 0 fF, Cp,gnd 31.7 fF a side, cross-coupling 0.057 fF. The 11 fF budget is missed after two recorded layouts and listed (doc/failures/array_cp_over_budget.md).
+   * - DA-3
+     - Extraction time could break CI's 30 minutes.
+     - serious
+     - Timed on the first wired array, then planned.
+     - ``signoff extract`` takes 1.2 to 1.3 s, LVS about 1 s, and the whole ``signoff run signoff/cdac.toml`` with its fault copy 8 to 13 s, so the two configurations run one after the other. RESULT_CI.
+   * - DA-4
+     - LVS merges parallel units within 1%, so it misses a swap of equal groups.
+     - minor
+     - The layout fault exchanges whole bits 6 and 7 (64 against 128 units), and its patch says so.
+     - ``signoff run signoff/cdac.toml``: the fault is caught by lvs.
+   * - DA-5
+     - 512 units and the terminating unit could read as 513 a side.
+     - minor
+     - 512 a side, the terminating unit among them.
+     - LVS matches 1024 devices and 21 ports.
+   * - DA-6
+     - Magic's MIM.i keeps Via4 0.81 um from the MIM, which the 0.6 um Metal5 enclosure does not hold.
+     - minor
+     - Unit pitch 5.1 um across the Via4 channels.
+     - KLayout DRC in signoff and Magic's full rules read flat: zero errors.
 
 Cases worked that held, from the first reading, are a +0.70 V conversion, the first frame after reset, a +0.85 V overrange at slow_cold, a 0.1 LSB input at slow_cold, rst_n released 2 ns before an edge, held-plate leakage at fast_hot, the drivers fed from 1.08 V to 1.32 V logic with their PMOS sources at vref, and the power budget.
