@@ -11,98 +11,98 @@ C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=outn}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=avdd}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT
-l=1u
-w=0.5u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MT
+l=0.8u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -370 2 0 {name=l8 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l9 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 20 -430 2 0 {name=l10 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 20 -400 2 0 {name=l11 sig_type=std_logic lab=avdd}
-T {tail switch, long and narrow: its on-resistance caps the pair current at 0.2 V common mode (tail near 0.65 V at fast_hot), which keeps gm/Id of the pair high} 70 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -370 2 0 {name=l1 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -430 2 0 {name=l2 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=avdd}
+T {tail switch, thick oxide: its higher threshold leaves about 0.5 V of overdrive, so the pair current rises only 1.6 times from 0.6 V to 0.2 V common mode at tt (2.3 times with a thin-oxide switch) and gm/Id stays nearly level. W/L = 1.25 sets 0.37 uA at slow_cold and 0.6 V, which decides in 127 ns} 70 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1
-l=0.35u
-w=3u
+l=0.6u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -220 2 0 {name=l12 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l13 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 -280 2 0 {name=l14 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 -250 2 0 {name=l15 sig_type=std_logic lab=tail}
-T {input pair: L = 0.35 um gives the most current near threshold at slow_cold, W = 3 um meets 150 ns there at 0.6 V common mode for 5 to 7 fF of gate} 70 -270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -220 2 0 {name=l5 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 20 -280 2 0 {name=l6 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l7 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 -250 2 0 {name=l8 sig_type=std_logic lab=tail}
+T {input pair: 1.32 um2 a device for 1.9 mV sigma of Vt, which sets the converter offset. The gate area counts in the top-plate parasitic, and W = 2.2 um trades overlap for area so that the input stays within the first cut's 4.7 to 5.2 fF} 70 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2
-l=0.35u
-w=3u
+l=0.6u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -70 2 0 {name=l16 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l17 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 20 -130 2 0 {name=l18 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 -100 2 0 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -70 2 0 {name=l9 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 20 -130 2 0 {name=l10 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 20 -100 2 0 {name=l12 sig_type=std_logic lab=tail}
 T {input pair, as M1} 70 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 50 0 0 {name=M3
 l=0.5u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 80 2 0 {name=l20 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l21 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 20 20 2 0 {name=l22 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 20 50 2 0 {name=l23 sig_type=std_logic lab=ip}
-T {latch PMOS: its threshold ends integration, long for matching because its offset divides by the integration gain only} 70 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 80 2 0 {name=l13 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 20 2 0 {name=l14 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l15 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 50 2 0 {name=l16 sig_type=std_logic lab=ip}
+T {latch PMOS: its offset divides by the integration gain. 1.5 um raises its area without ending integration early, which a wider device does} 70 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4
 l=0.5u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 2 0 {name=l24 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 170 2 0 {name=l26 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 200 2 0 {name=l27 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 20 230 2 0 {name=l17 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 170 2 0 {name=l18 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l19 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l20 sig_type=std_logic lab=in}
 T {latch PMOS, as M3} 70 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M5
-l=0.5u
-w=1u
+l=0.7u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 320 2 0 {name=l28 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 350 0 0 {name=l29 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 20 380 2 0 {name=l30 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 20 350 2 0 {name=l31 sig_type=std_logic lab=avss}
-T {latch NMOS: regenerates once the outputs pass its threshold, long for matching} 70 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l21 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 380 2 0 {name=l22 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l23 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 350 2 0 {name=l24 sig_type=std_logic lab=avss}
+T {latch NMOS: 5.6 times the area of the first cut, so its offset is 2.4 times smaller, and its output capacitance lengthens the build-up before it switches} 70 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M6
-l=0.5u
-w=1u
+l=0.7u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 470 2 0 {name=l32 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l33 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 530 2 0 {name=l34 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 20 500 2 0 {name=l35 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 20 470 2 0 {name=l25 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 530 2 0 {name=l26 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l27 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 500 2 0 {name=l28 sig_type=std_logic lab=avss}
 T {latch NMOS, as M5} 70 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7
 l=0.13u
 w=0.3u
 ng=1
@@ -110,12 +110,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -430 2 0 {name=l36 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l37 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -370 2 0 {name=l38 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 720 -400 2 0 {name=l39 sig_type=std_logic lab=avss}
-T {reset: clears 60 fF within a few ns, small to keep leakage and clock load low} 770 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=M8
+C {devices/lab_pin.sym} 920 -430 2 0 {name=l29 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 920 -370 2 0 {name=l30 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l31 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 920 -400 2 0 {name=l32 sig_type=std_logic lab=avss}
+T {reset: clears the integrating node within a few ns, small to keep leakage and clock load low} 970 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=M8
 l=0.13u
 w=0.3u
 ng=1
@@ -123,12 +123,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -280 2 0 {name=l40 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 680 -250 0 0 {name=l41 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -220 2 0 {name=l42 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 720 -250 2 0 {name=l43 sig_type=std_logic lab=avss}
-T {reset, as M7} 770 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M9
+C {devices/lab_pin.sym} 920 -280 2 0 {name=l33 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 920 -220 2 0 {name=l34 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l35 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 920 -250 2 0 {name=l36 sig_type=std_logic lab=avss}
+T {reset, as M7} 970 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M9
 l=0.13u
 w=0.3u
 ng=1
@@ -136,12 +136,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -130 2 0 {name=l44 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l45 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -70 2 0 {name=l46 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 720 -100 2 0 {name=l47 sig_type=std_logic lab=avss}
-T {output reset low} 770 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=M10
+C {devices/lab_pin.sym} 920 -130 2 0 {name=l37 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 920 -70 2 0 {name=l38 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l39 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 920 -100 2 0 {name=l40 sig_type=std_logic lab=avss}
+T {output reset low} 970 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=M10
 l=0.13u
 w=0.3u
 ng=1
@@ -149,26 +149,39 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 20 2 0 {name=l48 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 680 50 0 0 {name=l49 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 80 2 0 {name=l50 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 720 50 2 0 {name=l51 sig_type=std_logic lab=avss}
-T {output reset low, as M9} 770 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 250 0 0 {name=C1
+C {devices/lab_pin.sym} 920 20 2 0 {name=l41 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 920 80 2 0 {name=l42 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 880 50 0 0 {name=l43 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 920 50 2 0 {name=l44 sig_type=std_logic lab=avss}
+T {output reset low, as M9} 970 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C1
 model=cap_cmim
-w=6.3e-6
-l=6.3e-6
+w=5.5e-6
+l=5.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 220 2 0 {name=l52 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 700 280 2 0 {name=l53 sig_type=std_logic lab=avss}
-T {integrating capacitor, about 60 fF: sets noise as 4kT gamma / (gm/Id C dV), 0.45 mV target at fast_hot} 770 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=C2
+C {devices/lab_pin.sym} 900 220 2 0 {name=l45 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 900 280 2 0 {name=l46 sig_type=std_logic lab=avss}
+T {integrating capacitor, about 46 fF: noise goes as 4kT gamma / (gm/Id C dV), 0.45 mV target at fast_hot, and the time to decide at slow_cold as C} 970 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C2
 model=cap_cmim
-w=6.3e-6
-l=6.3e-6
+w=5.5e-6
+l=5.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 370 2 0 {name=l54 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 700 430 2 0 {name=l55 sig_type=std_logic lab=avss}
-T {integrating capacitor, as C1} 770 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 370 2 0 {name=l47 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 900 430 2 0 {name=l48 sig_type=std_logic lab=avss}
+T {integrating capacitor, as C1} 970 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 550 0 0 {name=MK
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 580 2 0 {name=l49 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 920 520 2 0 {name=l50 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 880 550 0 0 {name=l51 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 920 550 2 0 {name=l52 sig_type=std_logic lab=avdd}
+T {tail keeper, always off: its leakage holds the tail in reset where the thin-oxide switch did (about 0.6 V with 0.6 V inputs), so the pair stays depleted and the input capacitance does not grow} 970 530 0 0 0.2 0.2 {}

@@ -90,6 +90,10 @@ We ran the final gate once at the crossings that the specification's ranges allo
 
 No block stopped working and no budget was missed there. slow_cold is in the table of attempt 3.
 
+## On the extracted array
+
+The figures above come from the schematic array with the 3 fF estimate of its wiring, and from the first form of topplate_cap, which drove both top plates in phase. The bench now drives them in antiphase, so the coupling between top_p and top_n counts twice, and it takes Ctot from the capacitance that switching moves (vref driven through the drivers, times 512/511), so the array's wiring to its own bottom plates counts as weight and not as Cp. On the extracted array, with the attempt-3 gate, it prints 0.60% (tt), 0.55% (slow_hot), 0.54% (slow_cold) and 0.67% (fast_hot): 49 to 51 fF a side, of which the gate gives 10 to 12 fF, the comparator 5 fF, the estimated wires to the gate and comparator 2.5 fF and the array 31.7 fF (see array_cp_over_budget). The budget stays missed after three attempts on the gate and is listed. slots4 on the extracted array reads its codes 2 LSB (slow corners) to 3 LSB (tt, fast_hot) from ideal, which meets the 3 LSB row with no margin left at tt and fast_hot.
+
 ## Runs
 
 All runs used `signoff sim build/gate/gate_probe.toml BENCH --corner CORNER -D variant=NAME`, one core each. Attempt 1 is variant v1, attempt 2 is x2s, attempt 3 is v3 (the schematic now in xschem/sample_tg.sch), and the sweeps are xk*, xs05 and x3k*. The device split comes from build/gate/gate_parts.sp and the hold checks from build/gate/hold_droop.sp. Figures are in build/gate/runs.
