@@ -34,15 +34,16 @@ slots4: all
 	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
 	@grep '^kept:' build/signoff/ortolan_slot.sim.slots4/spec/slots4/tt/post.log
 
-# slots4 at tt with its own charge tolerance (1e-16) and with the simulator's default, timed.
-# The default run uses copies of the deck and the configuration without the tolerance line.
+# slots4 with the simulator's default charge tolerance and with the offset search's 1e-16, timed.
+# The tight run uses copies of the deck and the configuration that differ in that line alone.
+TOLERANCE_CORNER ?= tt
 slots4_tolerance: all
 	@mkdir -p $(BUILD)/tolerance
-	sed -e '/^\.option chgtol=1e-16$$/d' -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/slots4.sp > $(BUILD)/tolerance/slots4_default.sp
-	sed 's#"benches/slots4.sp"#"$(BUILD)/tolerance/slots4_default.sp"#' signoff/ortolan_slot.toml > $(BUILD)/tolerance/slots4_default.toml
-	@! grep -q chgtol $(BUILD)/tolerance/slots4_default.sp && grep -q slots4_default.sp $(BUILD)/tolerance/slots4_default.toml
-	/usr/bin/time -f 'chgtol=1e-16: %e s' signoff sim signoff/ortolan_slot.toml slots4 --corner tt
-	/usr/bin/time -f 'default tolerance: %e s' signoff sim $(BUILD)/tolerance/slots4_default.toml slots4 --corner tt
+	sed -e 's/^\.param period=/.option chgtol=1e-16\n.param period=/' -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/slots4.sp > $(BUILD)/tolerance/slots4_tight.sp
+	sed 's#"benches/slots4.sp"#"$(BUILD)/tolerance/slots4_tight.sp"#' signoff/ortolan_slot.toml > $(BUILD)/tolerance/slots4_tight.toml
+	@grep -q '^\.option chgtol=1e-16$$' $(BUILD)/tolerance/slots4_tight.sp && grep -q slots4_tight.sp $(BUILD)/tolerance/slots4_tight.toml
+	/usr/bin/time -f 'default tolerance: %e s' signoff sim signoff/ortolan_slot.toml slots4 --corner $(TOLERANCE_CORNER)
+	/usr/bin/time -f 'chgtol=1e-16: %e s' signoff sim $(BUILD)/tolerance/slots4_tight.toml slots4 --corner $(TOLERANCE_CORNER)
 
 pytest: deps
 	python3 -m pytest -q tests

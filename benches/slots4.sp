@@ -2,10 +2,6 @@ ortolan-slot four slots at code centres
 .include ../spice/sar_core.spice
 .include ../spice/ortolan_slot.spice
 
-* The comparator's nodes hold a few femtofarads, so the default charge tolerance lets a decision
-* on a small residue follow the step control. The offset search's tolerance costs about twice the time.
-.option chgtol=1e-16
-
 .param period=416.667n
 .param vcm=0.6
 .param lsb=1.5625m

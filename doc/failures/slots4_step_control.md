@@ -16,6 +16,19 @@ The array's 1024 capacitors each add a node, and every DAC edge already costs ma
 
 Open. slots4 keeps the default tolerance and stands on the pending list. The codes it reads agree with the gain error that the top-plate bench predicts from Cp/Ctot at each corner (961 to 962 or 963, 67 to 65 or 66, 602 and 381 unchanged), which a decision that followed numerical error would not do reliably. A cheaper step control, such as a tolerance tightened on the comparator's own nodes only, is the next thing to try.
 
-## Settled
+## With the start state defined
 
-The three tries above most likely timed out in the operating point, not in the transient: with the fallback start gone (see slots4_operating_point), the tight tolerance runs through. `make slots4_tolerance` runs slots4 at tt with both tolerances, each at 1.2 V and at the 1.08 V of the crossing row. On the schematic with estimated wire loads it read the same codes with both, 963, 65, 602 and 381, in 153 s with the default tolerance and 294 s with chgtol = 1e-16 (both runs of a tolerance side by side on a loaded machine). slots4 now sets `.option chgtol=1e-16` in its own deck, so CI runs it with the tight tolerance and the other benches keep theirs.
+The three tries above most likely timed out in the operating point, not in the transient: with the fallback start gone (see slots4_operating_point), the tight tolerance runs through. `make slots4_tolerance` runs slots4 with both tolerances (TOLERANCE_CORNER=tt by default, each at 1.2 V and at the 1.08 V of the crossing row).
+
+| run | array | comparator | default tolerance | chgtol = 1e-16 |
+|---|---|---|---|---|
+| tt | schematic | first cut | 963, 65, 602, 381 in 153 s | 963, 65, 602, 381 in 294 s |
+| tt, slow_hot, slow_cold, fast_hot at 1.08 V | extracted | kept | see the CI run | 964, 64, 603, 380 (tt); 963, 65, 603, 380 (slow corners); 964, 64, 603, 380 (fast_hot at 1.08 V) |
+| fast_hot | extracted | first cut | | 964, 64, 603, 380 |
+| fast_hot | extracted | kept | 964, 64, 603, 380 | stops at 4.27 us, timestep too small |
+
+With the kept comparator (thick-oxide tail) the tight tolerance stops at fast_hot, 1.32 V, with "timestep too small" at the comparator's tail node or at the dvdd source, and 1e-15 stops there too. The tail is a high-impedance node in reset, set only by the leakage of the tail switch and its keeper. The first-cut comparator runs the same corner with the tight tolerance, and the kept one runs every other point with it.
+
+## Result
+
+slots4 keeps the default tolerance in CI, because the tight one does not finish at fast_hot with the kept comparator. Wherever both tolerances ran, they read the same four codes, including fast_hot with the default tolerance against the first-cut comparator with the tight one, so we have no case where the default tolerance moved a kept code. The entry slots4_step_control stays in signoff/pending with this result until the tail node runs at the tight tolerance.
