@@ -13,6 +13,23 @@ The input is sampled on the top plates of two binary cap_cmim arrays of 512 unit
                                    clk, rst_n -> code<9:0> tag<1:0> ant_en<3:0> valid
 ```
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vinp, vinn | in | baseband, 0.6 V common mode, 1.6 Vpp differential full scale, from a 5 kohm source per side |
+| vref | in | 0.8 V reference, feeds the bottom-plate drivers only |
+| clk | in | 2.4 MHz conversion clock |
+| rst_n | in | reset, active low and asserted asynchronously; it also holds tracking and comparator reset in the boundary cells. sar_ctrl has no release synchronizer yet, so the release must meet the flip-flops' recovery time to clk |
+| code[9:0] | out | offset binary, 512 for an input just above 0 V |
+| tag[1:0] | out | antenna of the code, captured at its sampling edge |
+| ant_en[3:0] | out | one-hot antenna enables |
+| valid | out | high for one clock when code and tag are new |
+| avdd, dvdd | supply | 1.08 V to 1.32 V, analog and logic |
+| avss, dvss | ground | |
+
+A conversion takes 12 clock cycles, two of them tracking. A dwell is one blanking and one kept conversion (10 us), and a frame is four dwells, so each antenna is sampled at 25 kS/s.
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells, estimated wire loads, nominal devices unless a seed is named). Nothing is drawn or extracted yet. All of them are from one `signoff run signoff/ortolan_slot.toml` through `.ci/run` in a fresh clone, which ended SIGNOFF OPEN, and agree with the `signoff sim` runs of each bench made while designing.

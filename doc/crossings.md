@@ -1,0 +1,45 @@
+# Runs at the crossings
+
+The locked corners pair slow devices with the low supply and wcs passives, and fast devices with the high supply and bcs passives. Before the corners counted as closed, each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow. slow and cold is the locked corner slow_cold. The other three are below.
+
+| name | devices | supply | temperature | passives |
+|---|---|---|---|---|
+| fast, low supply | ff | 1.08 V | 85 C | bcs |
+| slow against bcs | ss | 1.08 V | 85 C | bcs |
+| fast against wcs | ff | 1.32 V | -40 C | wcs |
+
+Every run used `signoff sim` on a probe configuration that adds these corners to the converter's configuration. No block stopped working and no row or budget was missed at a crossing. The fast corner at the low supply stays in CI as the row four_slots_low_supply.
+
+## Sampling gate
+
+Final gate on the schematic array with the 3 fF estimate of its wiring (ron_sweep, tracking_tau, injection, memory and the first form of topplate_cap).
+
+| figure | budget | fast, low supply | slow against bcs | fast against wcs | slow_cold |
+|---|---|---|---|---|---|
+| Cp/Ctot | 0.33% | 0.244% | 0.245% | 0.225% | 0.204% |
+| tracking flatness | 30 ns | 7.8 ns | 15.3 ns | 7.3 ns | 27.6 ns |
+| settling tau | 109 ns | 41.8 ns | 52.8 ns | 47.4 ns | 75.7 ns |
+| held differential error | 0.3 LSB | 0.185 LSB | 0.093 LSB | 0.196 LSB | 0.049 LSB |
+| slot memory | 0.78 mV | 0.00002 mV | 0.0001 mV | 0.00003 mV | 0.0106 mV |
+
+## Comparator and SR latch
+
+Kept comparator (thick-oxide tail) and SR latch with equal input loads, schematic (decision and comparator_noise).
+
+| figure | limit | fast, low supply | slow against bcs | fast against wcs | slow_cold |
+|---|---|---|---|---|---|
+| first decision, 0.4 mV at 0.6 V common mode | 150 ns | 34.0 ns | 63.4 ns | 14.7 ns | 127.4 ns |
+| noise at 0.2 V common mode, an estimate from .noise | 0.6 mV rms | 0.347 mV | 0.312 mV | 0.254 mV | 0.190 mV |
+
+## Whole converter
+
+slots4 with the extracted array, the final gate and the kept comparator. Before the start state was defined in the boundary cells, slots4 aborted at the two fast crossings and did not leave its operating point at the slow one.
+
+| figure | limit | fast, low supply | slow against bcs | fast against wcs |
+|---|---|---|---|---|
+| kept codes (961, 67, 602, 381) | | 964, 64, 603, 380 | 964, 64, 603, 380 | 964, 65, 603, 380 |
+| four-slot code error | 3 LSB | 3 | 3 | 3 |
+| tag and sequence errors | 0 | 0, 0 | 0, 0 | 0, 0 |
+| analog power | 5 uW | 1.15 uW | 0.99 uW | 1.46 uW |
+
+The fast, low-supply and slow-against-bcs runs used `.option chgtol=1e-16`; the fast-against-wcs run used the default tolerance, which slots4 keeps in CI (see failures/slots4_step_control.md).
