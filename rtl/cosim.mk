@@ -15,7 +15,8 @@ cosim: $(COSIM_SO)
 
 # The stock verilator_shim.cpp shifts an int by the bit number, so bits 31 and
 # up of the 37-bit output vector come out wrong. We build against a copy with
-# 64-bit shifts, found first on the sourcepath set in the folder's .spiceinit.
+# 64-bit shifts, found first on the sourcepath set in the folder's .spiceinit
+# (setcs, because set lowercases the value and the path may hold capitals).
 # vlnggen names the library after a .v source and refuses a folder holding an
 # inputs.h, so the wrapper is copied in under that name and the folder is fresh.
 $(COSIM_SO): $(SAR_CTRL_RTL) rtl/sar_ctrl_cosim.sv rtl/cosim.mk
@@ -24,7 +25,7 @@ $(COSIM_SO): $(SAR_CTRL_RTL) rtl/sar_ctrl_cosim.sv rtl/cosim.mk
 	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/shim
 	sed -i 's/(1 << /(1ULL << /g' $(COSIM_DIR)/shim/verilator_shim.cpp
 	@grep -q '(1 << ' $(COSIM_DIR)/shim/verilator_shim.cpp && { echo "shim patch incomplete"; exit 1; } || true
-	echo 'set sourcepath = ( $(abspath $(COSIM_DIR))/shim $$sourcepath )' > $(COSIM_DIR)/.spiceinit
+	echo 'setcs sourcepath = ( $(abspath $(COSIM_DIR))/shim $$sourcepath )' > $(COSIM_DIR)/.spiceinit
 	cp rtl/sar_ctrl_cosim.sv $(COSIM_DIR)/sar_ctrl_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module sar_ctrl_cosim -Wall \
 	  $(abspath $(SAR_CTRL_RTL)) sar_ctrl_cosim.v > vlnggen.log 2>&1 || true
