@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). The plan was fixed where a case held, and the table keeps each case with its present result.
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. The plan was fixed where a case held, and the table keeps each case with its present result. R3-7 (a reset synchronizer in sar_ctrl) belongs to the logic's reset test, which is not built yet, and is not entered below.
 
-Results name their bench. All of them come from the schematic with estimated wire loads and nominal devices, unless seeds are named, run through ``signoff sim`` or ``signoff run`` on ``signoff/ortolan_slot.toml``.
+Results name their bench. Unless a seed or another netlist is named, they come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every bench that holds the array simulates the drawn array extracted by Magic, and every other block is on its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -22,18 +22,18 @@ Results name their bench. All of them come from the schematic with estimated wir
    * - DR-2
      - A minimum-length gate that meets DR-1 needs about 30 um a device, so Cp is 0.71% of Ctot and the gain error at code 960 is 3.2 LSB.
      - serious
-     - sample_tg uses L = 0.25 um, where the kit's lower long-channel threshold gives the most conductance per um at slow_cold (58 uS/um against 18 at 0.13 um), W = 4.5 um. The PMOS well is tied to the input. The unit was moved to 3.2 um square, the largest that keeps flatness under 30 ns.
-     - ``ron_sweep`` at slow_cold: Ron at most 3.4 kohm. ``topplate_cap``: Cp/Ctot 0.34% to 0.44% against the 0.33% budget, missed after one attempt and listed as pending, with the half-size dummies carrying most of the gate part. ``slots4`` at fast_hot: 2 LSB against 3.
+     - sample_tg uses L = 0.25 um, where the kit's lower long-channel threshold gives the most conductance per um at slow_cold (58 uS/um against 18 at 0.13 um). The PMOS well is tied to the input, and the NMOS sits in an isolated p-well switched to the input while tracking, which allows W = 3.2 um. The unit is 3.2 um square.
+     - ``ron_sweep`` at slow_cold: Ron at most 3.5 kohm, flatness 28.5 ns. ``topplate_cap``: Cp/Ctot 0.54% to 0.67% with the drawn array, which gives 32 fF of the 49 to 51 fF, against the 0.33% budget (see R3-3). ``slots4`` at fast_hot: 3 LSB against 3.
    * - DR-3
      - At code 960 only the PMOS conducts on one side and only the NMOS on the other, so their channel charges add differentially, 2.8 LSB at 30 um.
      - serious
-     - Half-size dummies in opposite phase on the top-plate side, and an injection budget of 0.3 LSB.
-     - ``injection`` at the four-slot inputs: 0.17 LSB at tt, 0.29 LSB at fast_hot.
+     - Dummies in opposite phase on the top-plate side, 0.3 of the main width and drawn in its top-plate diffusion, and an injection budget of 0.3 LSB.
+     - ``injection`` at the four-slot inputs: 0.15 LSB at tt, 0.24 LSB at fast_hot.
    * - DR-4
      - Comparator noise sized to 0.45 mV at slow_hot reads 0.69 to 0.74 mV at fast_hot.
      - serious
      - fast_hot is the design corner of the noise. The decision time is checked at slow_cold with the same node capacitance.
-     - ``comparator_noise`` at every corner: 0.20 to 0.34 mV, the largest at fast_hot. ``decision`` at slow_cold: 85 ns.
+     - ``comparator_noise`` at every corner: 0.19 to 0.37 mV, the largest at fast_hot. ``decision`` at slow_cold: 127 ns.
    * - DR-5
      - .noise of a StrongARM in evaluation has no DC point, so it finds the metastable point or a latched state.
      - serious
@@ -42,8 +42,8 @@ Results name their bench. All of them come from the schematic with estimated wir
    * - DR-6
      - With the latch pair one sigma off, decision 9 at 0.6 V and decision 0 at 0.2 V see offsets about 2.9 mV apart, which acts as a weight error.
      - serious
-     - model_dnl takes the comparator offsets at 0.6, 0.4, 0.3 and 0.2 V at the sample's seed. The drift budget is a sigma of 0.25 LSB (0.39 mV).
-     - ``offset_cm`` at ten seeds at tt: sigma of the drift 0.47 mV, missed after one attempt and listed as pending. model_dnl is not built yet.
+     - model_dnl takes the comparator offsets at 0.6, 0.4, 0.3 and 0.2 V at the sample's seed. The drift budget is a sigma of 0.25 LSB (0.39 mV). The comparator's tail is a thick-oxide switch, whose current rises 1.6 times from 0.6 V to 0.2 V common mode (2.3 times before), the latch devices are larger, and the SR latch loads both comparator outputs equally whatever it holds.
+     - ``offset_cm`` at ten seeds at tt: sigma of the drift 0.19 mV after three attempts (0.47 mV in the first cut), doc/failures/offset_drift_dr6.md. model_dnl is not built yet.
    * - DR-7
      - A tracking tau of 35 ns at the range ends and 110 ns at mid-scale lags a 10 kHz sine by up to 3.4 mV more at the zero crossings, near 54.6 dB.
      - serious
@@ -68,12 +68,12 @@ Results name their bench. All of them come from the schematic with estimated wir
      - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
      - minor
      - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
-     - CI prints the time of every bench run. slots4 took 4.6 to 5.1 minutes a corner with four runs sharing the machine. The offset search takes about 45 s a sample, 23 core-minutes for its 30 samples.
+     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 188 s a corner, and the offset search 737 s of one core for its 30 samples.
    * - R2-1
      - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
      - serious
      - The row decision_time of the project's configuration: comparator and SR latch at 0.6 V common mode, 0.4 mV beyond the offset after the opposite decision, cmp correct within 150 ns, at every corner.
-     - ``decision``: 10 to 85 ns with no error, the slowest at slow_cold.
+     - ``decision``: 16 to 127 ns with no error, the slowest at slow_cold.
    * - R2-2
      - A sine at exactly 10 kHz repeats every five samples of an antenna, so the model's SNDR sees about 2/5 of the static error and reads 55.4 dB for a true 53.0 dB.
      - serious
@@ -88,22 +88,22 @@ Results name their bench. All of them come from the schematic with estimated wir
      - slots4 at ff, 1.08 V, 85 C (bcs) and at ff, 1.32 V, -40 C (wcs) aborts before its first step with analog/event-driven alternations at the cmp_n bridge, and at ss, 1.08 V, 85 C with bcs passives it stays in its operating-point passes. Until the logic's first event d_cosim drives track and cmp_clk low, so the top plates float, the comparator evaluates equal inputs and the SR latch rests on the bridge threshold.
      - serious
      - rst_n forces the start state in the boundary stdcells, which are transistors and act in the operating point: track and cmp_clk leave the logic through sg13g2_nand2b_2 (Y = A_N or not rst_n), and cmp enters it through an sg13g2_nand2_1 with rst_n, which holds cmp_n high during reset.
-     - ``slots4`` at tt and at the three crossings converges with no fallback note and reads its four codes within 2 LSB on the schematic array. The row ``four_slots_low_supply`` runs slots4 at fast_hot with vdd = 1.08 V in CI: RESULT_LOW.
+     - ``slots4`` at tt and at the three crossings converges with no fallback note and reads its four codes within 2 LSB on the schematic array. The row ``four_slots_low_supply`` runs slots4 at fast_hot with vdd = 1.08 V in CI: 3 LSB (964, 64, 603, 380) on the extracted array in the CI run.
    * - R3-2
      - With ``chgtol=1e-16``, the tolerance that the offset search needs, slots4 at tt never left its operating-point passes, so the four-slot codes rested on the default tolerance.
      - serious
-     - R3-1 first. ``make slots4_tolerance`` runs slots4 at tt with both tolerances, and slots4 sets the tight one in its own deck.
-     - Schematic array, both tolerances: 963, 65, 602, 381, in 153 s (default) and 294 s (1e-16). CI runs the tight tolerance. The record is in doc/failures/slots4_step_control.md.
+     - R3-1 first. ``make slots4_tolerance`` runs slots4 with both tolerances at a chosen corner.
+     - Schematic array at tt: 963, 65, 602, 381 with both, in 153 s and 294 s. With the extracted array and the kept comparator, the tight tolerance reads the same codes as the default at tt, both slow corners and fast_hot at 1.08 V, but stops at fast_hot (1.32 V) with timestep too small at the comparator's tail node. CI therefore keeps the default tolerance, and slots4_step_control stays in signoff/pending with this result (doc/failures/slots4_step_control.md).
    * - R3-3
      - Inputs nearer the range ends read 2 LSB off at every corner on the schematic (Cp/Ctot 0.34% to 0.44%), and the drawn array adds to it.
      - serious
      - Attempts 2 and 3 on the sampling gate: the NMOS body in an isolated p-well, switched to the input while tracking and to avss while holding, 3.2 um devices, and 0.3-size dummies drawn in the top-plate diffusion. The gate's part fell from 22 to 26 fF to 10 to 13 fF.
-     - ``topplate_cap`` now drives the top plates in antiphase and takes Ctot from the switchable capacitance, so Cpn counts twice: 0.54% to 0.67% on the extracted array, still over the 0.33% budget and listed. ``slots4`` on the extracted array: RESULT_SLOTS4.
+     - ``topplate_cap`` now drives the top plates in antiphase and takes Ctot from the switchable capacitance, so Cpn counts twice: 0.54% to 0.67% on the extracted array, still over the 0.33% budget and listed. ``slots4`` on the extracted array: 3 LSB at tt and fast_hot and 2 LSB at the slow corners in the CI run, which meets the row with no margin left at tt and fast_hot.
    * - R3-4
      - The gate fault (sampling PMOS on track) makes the PMOS conduct in hold, and memory may read near zero.
      - serious
      - The fault is planted as ``tests/faults/gate_polarity.patch`` and aimed at slot_memory, which the run shows to fail.
-     - Memory with the fault on the extracted array: 46 mV at slow_cold and 0.89 mV at slow_hot (0.00015 mV at tt, so tt alone would miss it). CI catches it: RESULT_FAULT.
+     - Memory with the fault on the extracted array: 46 mV at slow_cold and 0.89 mV at slow_hot (0.00015 mV at tt, so tt alone would miss it). CI catches it: The CI run reports it caught by slot_memory at both slow corners.
    * - R3-5
      - ``make plots`` imports matplotlib, which nothing installs.
      - minor
@@ -128,7 +128,7 @@ Results name their bench. All of them come from the schematic with estimated wir
      - Extraction time could break CI's 30 minutes.
      - serious
      - Timed on the first wired array, then planned.
-     - ``signoff extract`` takes 1.2 to 1.3 s, LVS about 1 s, and the whole ``signoff run signoff/cdac.toml`` with its fault copy 8 to 13 s, so the two configurations run one after the other. RESULT_CI.
+     - ``signoff extract`` takes 1.2 to 1.3 s, LVS about 1 s, and the whole ``signoff run signoff/cdac.toml`` with its fault copy 8 to 13 s, so the two configurations run one after the other. The CI run took 452 s of wall time on 8 cores with both configurations and both faults.
    * - DA-4
      - LVS merges parallel units within 1%, so it misses a swap of equal groups.
      - minor

@@ -39,7 +39,7 @@ def slots4():
     axes[0].plot(time, table["top_p"], linewidth=0.7, label="top_p")
     axes[0].plot(time, table["top_n"], linewidth=0.7, label="top_n")
     axes[0].set_ylabel("top plates (V)")
-    axes[0].set_title("four slots at tt, schematic with co-simulated logic (slots4)", fontsize=9)
+    axes[0].set_title("four slots at tt, extracted array, co-simulated logic (slots4)", fontsize=9)
     axes[0].legend(fontsize=8, loc="upper right")
     axes[0].grid(alpha=0.3)
     for bit in range(4):

@@ -44,3 +44,7 @@ These seeds use the schematic array. The project's configuration simulates the e
 ## Runs
 
 `signoff sim build/comparator/comparator_probe.toml offset -D design=a1|a2|a3 --corner tt --samples 30`, one core each, about 45 s a seed.
+
+## On the extracted array
+
+The CI run with the drawn array put back reads 0.04 to 5.4 LSB over the same 30 seeds, with seed 30 alone over 4 LSB. The netlist ahead of the comparator changed, as it did when the sampling gate changed, and we take it that each seed therefore draws other values for the comparator, so the worst seed moves. The row stays a listed miss.

@@ -23,7 +23,7 @@ The three tries above most likely timed out in the operating point, not in the t
 | run | array | comparator | default tolerance | chgtol = 1e-16 |
 |---|---|---|---|---|
 | tt | schematic | first cut | 963, 65, 602, 381 in 153 s | 963, 65, 602, 381 in 294 s |
-| tt, slow_hot, slow_cold, fast_hot at 1.08 V | extracted | kept | see the CI run | 964, 64, 603, 380 (tt); 963, 65, 603, 380 (slow corners); 964, 64, 603, 380 (fast_hot at 1.08 V) |
+| tt, slow_hot, slow_cold, fast_hot at 1.08 V | extracted | kept | 964, 64, 603, 380 (tt); 963, 65, 603, 380 (slow corners); 964, 64, 603, 380 (fast_hot at 1.08 V), the CI run | the same codes at each |
 | fast_hot | extracted | first cut | | 964, 64, 603, 380 |
 | fast_hot | extracted | kept | 964, 64, 603, 380 | stops at 4.27 us, timestep too small |
 
