@@ -14,7 +14,7 @@ vdvdd dvdd 0 {vdd}
 * CLOCK
 * Starts high so that the first operating point is the reset state, not a metastable latch.
 vclk ck 0 pulse({hold > 0.5 ? 0 : vdd} 0 100n 1n 1n 207.35n 416.7n)
-xclkbuf clk ck dvdd 0 sg13g2_buf_2
+xclkbuf clk ck dvdd dvdd 0 sg13g2_nand2b_2
 
 * INPUTS
 * Top plate of the converter behind the mixer resistance. The resistors are noiseless

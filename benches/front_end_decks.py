@@ -93,9 +93,9 @@ def common():
              "rsourcep sourcep vinp 5k",
              "rsourcen sourcen vinn 5k",
              "",
-             "* LOGIC OUTPUTS THROUGH KIT BUFFERS",
+             "* LOGIC OUTPUTS THROUGH THE CONVERTER'S KIT CELLS (RESET INPUTS HIGH)",
              f"vlogic_track logic_track 0 pwl(0 {{vdd}} {2*PERIOD*1e9:.3f}n {{vdd}} {2*PERIOD*1e9+0.2:.3f}n 0 {12*PERIOD*1e9:.3f}n 0) r=0 td={START*1e9:.0f}n",
-             "xbuffer_track track logic_track dvdd 0 sg13g2_buf_2",
+             "xbuffer_track track logic_track dvdd dvdd 0 sg13g2_nand2b_2",
              ]
     # comparator clock: high in c0, c1 and in the first half of c2 .. c11
     pts = [(0, "{vdd}")]
@@ -104,7 +104,7 @@ def common():
         pts += [(t, "{vdd}"), (t + 0.2e-9, "0"), ((k + 1) * PERIOD, "0"), ((k + 1) * PERIOD + 0.2e-9, "{vdd}")]
     lines.append("vlogic_clock logic_clock 0 pwl(")
     lines.append(pwl(pts) + f") r=0 td={START*1e9:.0f}n")
-    lines.append("xbuffer_clock cmp_clk logic_clock dvdd 0 sg13g2_buf_2")
+    lines.append("xbuffer_clock cmp_clk logic_clock dvdd dvdd 0 sg13g2_nand2b_2")
     for side in "pn":
         for i in bits:
             lines.append(f"xbuffer_d{side}{i} d{side}[{i}] logic_d{side}{i} dvdd 0 sg13g2_buf_2")

@@ -19,8 +19,8 @@ rref vrefi vref 50
 * and drifts by 10 nV over the full 208 ns hold, so the strobe follows 30 ns after sampling.
 vtrk trk 0 pwl(0 {vdd} 10n {vdd} 11n 0)
 vstb stb 0 pwl(0 {vdd} 40n {vdd} 41n 0)
-xbuftrk track trk dvdd 0 sg13g2_buf_2
-xbufstb cmp_clk stb dvdd 0 sg13g2_buf_2
+xbuftrk track trk dvdd dvdd 0 sg13g2_nand2b_2
+xbufstb cmp_clk stb dvdd dvdd 0 sg13g2_nand2b_2
 xbufdp8 dp8 0 dvdd 0 sg13g2_buf_2
 xbufdp7 dp7 0 dvdd 0 sg13g2_buf_2
 xbufdp6 dp6 0 dvdd 0 sg13g2_buf_2
