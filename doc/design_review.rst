@@ -28,7 +28,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - At code 960 only the PMOS conducts on one side and only the NMOS on the other, so their channel charges add differentially, 2.8 LSB at 30 um.
      - serious
      - Dummies in opposite phase on the top-plate side, 0.3 of the main width and drawn in its top-plate diffusion, and an injection budget of 0.3 LSB.
-     - ``injection`` at the four-slot inputs: 0.15 LSB at tt, 0.24 LSB at fast_hot.
+     - ``injection`` at the four-slot inputs: 0.17 LSB at tt, 0.27 LSB at fast_hot.
    * - DR-4
      - Comparator noise sized to 0.45 mV at slow_hot reads 0.69 to 0.74 mV at fast_hot.
      - serious
@@ -68,7 +68,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
      - minor
      - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
-     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 188 s a corner, and the offset search 737 s of one core for its 30 samples.
+     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 178 s a corner, and the offset search 785 s of one core for its 30 samples.
    * - R2-1
      - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
      - serious
@@ -128,7 +128,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - Extraction time could break CI's 30 minutes.
      - serious
      - Timed on the first wired array, then planned.
-     - ``signoff extract`` takes 1.2 to 1.3 s, LVS about 1 s, and the whole ``signoff run signoff/cdac.toml`` with its fault copy 8 to 13 s, so the two configurations run one after the other. The CI run took 452 s of wall time on 8 cores with both configurations and both faults.
+     - ``signoff extract`` takes 1.2 to 1.3 s, LVS about 1 s, and the whole ``signoff run signoff/cdac.toml`` with its fault copy 8 to 13 s, so the two configurations run one after the other. The CI run took 446 s of wall time on 8 cores with both configurations and both faults.
    * - DA-4
      - LVS merges parallel units within 1%, so it misses a swap of equal groups.
      - minor

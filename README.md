@@ -32,7 +32,7 @@ A conversion takes 12 clock cycles, two of them tracking. A dwell is one blankin
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run` on both configurations, 452 s of wall time on 8 cores), which ended SIGNOFF PASS for cdac and SIGNOFF OPEN for ortolan_slot. The netlist column says what was simulated. "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. Devices are nominal unless seeds are named.
+Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run` on both configurations, 446 s of wall time on 8 cores), which ended SIGNOFF PASS for cdac and SIGNOFF OPEN for ortolan_slot. The netlist column says what was simulated. "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. Devices are nominal unless seeds are named.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff ru
 | sequence errors | 0 | 0 | 0 | 0 | 0 | slots4, extracted array |
 | analog power (avdd and vref) | 5 uW | 1.19 | 1.13 | 1.09 | 1.50 | slots4, extracted array |
 | boundary stdcell power (dvdd) | printed | 0.18 | 0.14 | 0.13 | 0.60 | slots4, extracted array |
-| slot memory | 0.78 mV | 0.00005 | 0.0039 | 0.0155 | 0.00002 | memory, extracted array |
+| slot memory | 0.78 mV | 0.00006 | 0.0039 | 0.0155 | 0.000003 | memory, extracted array |
 | comparator noise at 0.2 V common mode, an estimate from .noise | 0.6 mV rms | 0.28 | 0.29 | 0.19 | 0.37 | comparator_noise, schematic |
-| first decision, 0.4 mV beyond the offset after the opposite decision | 150 ns | 28.2 | 70.6 | 127.4 | 16.0 | decision, schematic |
-| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 5.4, one seed over | | | | offset, extracted array with mismatch |
+| first decision, 0.4 mV beyond the offset after the opposite decision | 150 ns | 28.3 | 70.7 | 127.5 | 16.0 | decision, schematic |
+| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 5.24, one seed over | | | | offset, extracted array with mismatch |
 | top-plate Cp/Ctot (plan budget) | 0.33% | 0.60% | 0.55% | 0.54% | 0.67% | topplate_cap, extracted array |
 | tracking flatness (plan budget) | 30 ns | 10.7 | 19.2 | 28.5 | 5.4 | ron_sweep, extracted array |
 | settling tau after a full-scale slot (plan budget) | 109 ns | 49.3 | 68.0 | 78.1 | 39.5 | tracking_tau, extracted array |
-| held differential error at the four-slot inputs (plan budget) | 0.3 LSB | 0.15 | 0.07 | 0.04 | 0.24 | injection, extracted array |
+| held differential error at the four-slot inputs (plan budget) | 0.3 LSB | 0.17 | 0.09 | 0.06 | 0.27 | injection, extracted array |
 | sigma of the offset drift from 0.6 V to 0.2 V common mode, 10 seeds (plan budget) | 0.39 mV | 0.19 | | | | offset_cm, schematic with mismatch |
 
 The dvdd figure holds only the boundary stdcells and the bridges' loads. The logic itself runs in Verilator and draws no power in the simulation. The four-slot rows are met with no margin left at tt and fast_hot: the gain error of Cp/Ctot puts code 961 about 3 LSB high there. The top-plate parasitic is 49 to 51 fF a side, of which the drawn array gives 32 fF, the sampling gate 10 to 12 fF and the comparator 5 fF (see `doc/failures/topplate_cp_over_budget.md`).

@@ -47,4 +47,4 @@ These seeds use the schematic array. The project's configuration simulates the e
 
 ## On the extracted array
 
-The CI run with the drawn array put back reads 0.04 to 5.4 LSB over the same 30 seeds, with seed 30 alone over 4 LSB. The netlist ahead of the comparator changed, as it did when the sampling gate changed, and we take it that each seed therefore draws other values for the comparator, so the worst seed moves. The row stays a listed miss.
+The CI run with the drawn array put back, and with the benches driving track and the strobe through the converter's nand2b cells, reads 0.04 to 5.24 LSB over the same 30 seeds, with seed 2 alone over 4 LSB (seed 30 at 5.4 LSB before the cell change). The netlist ahead of the comparator changed, as it did when the sampling gate changed, and we take it that each seed therefore draws other values for the comparator, so the worst seed moves. The row stays a listed miss.
