@@ -17,7 +17,7 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 50
 
 * CLOCK AND RESET
-* Reset is released 130 ns before a rising edge, so the first conversion starts at 933 ns.
+* Reset is released 130 ns before a rising edge, and after the two-edge synchronizer the first conversion starts at 1767 ns.
 vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n {period/2-1n} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 800n 0 801n {vdd})
@@ -55,7 +55,7 @@ cload_valid valid 0 5f
 .save v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.track_a) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(tag0) v(tag1) v(ant_en0) v(ant_en1) v(ant_en2) v(ant_en3) i(vavdd) i(vvref) i(vdvdd)
 .control
 * One analysis only: in batch mode a .tran card would run a second time. tmax keeps steps between edges.
-tran 1n 41.4u 0 20n
+tran 1n 42.233u 0 20n
 let track = v(xadc.track_a)
 let top_p = v(xadc.xcore.top_p)
 let top_n = v(xadc.xcore.top_n)

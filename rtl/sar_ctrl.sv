@@ -26,12 +26,26 @@ module sar_ctrl #(
   logic [TAG_BITS-1:0] sample_tag;
   logic [TAG_BITS-1:0] enabled_antenna;
   logic                ring_one_hot;
+  logic [1:0]          reset_sync;
+  logic                rst_sync_n;     // rst_n with its release synchronized to clk
+
+  // RESET SYNCHRONIZER
+  // rst_n asserts every state flop at once through this pair, and its release
+  // reaches them two rising edges later. A release inside the recovery window
+  // can only leave the first stage metastable, and the second stage resolves it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
 
   // CYCLE COUNTER
   // The idle state after reset enters c0 of a blanking conversion without
-  // loading an output, so the first edge after release gives no valid.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // loading an output, so the first edge after the synchronized release gives
+  // no valid.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       cycle <= IDLE;
       kept  <= 1'b0;
     end else if (cycle >= LAST) begin
@@ -43,23 +57,25 @@ module sar_ctrl #(
   end
 
   // TRACK AND COMPARATOR CLOCK
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) track_q <= 1'b1;
-    else        track_q <= (cycle >= LAST) || (cycle == 4'd0);
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) track_q <= 1'b1;
+    else             track_q <= (cycle >= LAST) || (cycle == 4'd0);
   end
 
   // rst_n forces tracking and comparator reset directly, so the array and the
   // latch are in a known state even before the first clock edge has loaded the
-  // flops. track_q changes only just after a rising edge, while clk is high, so
-  // the OR cannot glitch. cmp_clk is high in c0 and c1 and follows clk in c2..c11.
+  // flops. The synchronized reset then holds track_q high until the logic runs,
+  // and the idle state keeps it high into c0. track_q changes only just after a
+  // rising edge, while clk is high, so the OR cannot glitch. cmp_clk is high in
+  // c0 and c1 and follows clk in c2..c11.
   assign track   = track_q | !rst_n;
   assign cmp_clk = clk | track;
 
   // BOTTOM-PLATE CONTROL
   // The decision of cycle c (c2..c10) lands at the next rising edge on bit
   // 10 - c of the side that was higher. dp therefore holds decisions 9..1.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       dp <= '0;
       dn <= '0;
     end else if (cycle >= 4'd2 && cycle <= 4'd10) begin
@@ -80,8 +96,8 @@ module sar_ctrl #(
 
   assign ring_one_hot = (ant_en != '0) && ((ant_en & (ant_en - 1'b1)) == '0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       ant_en     <= ANTENNAS'(1);
       sample_tag <= '0;
     end else begin
@@ -95,8 +111,8 @@ module sar_ctrl #(
 
   // OUTPUT REGISTER
   // Decision 0 is still on cmp at the c0 edge, so bit 0 bypasses dp.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       code  <= '0;
       tag   <= '0;
       valid <= 1'b0;

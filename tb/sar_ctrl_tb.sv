@@ -6,6 +6,7 @@ module sar_ctrl_tb;
 
   localparam real HALF_PERIOD = 208.333;
   localparam int  CYCLES = 12;
+  localparam int  SYNC_STAGES = 2;   // rising edges from a release to the logic running
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -107,7 +108,7 @@ module sar_ctrl_tb;
 
   // REFERENCE SEQUENCE
   task automatic reset_reference();
-    cycle_count        = -1;
+    cycle_count        = -1 - SYNC_STAGES;
     expected_antenna   = 0;
     ring_disturbed     = 1'b0;
     pending            = 1'b0;
@@ -193,9 +194,11 @@ module sar_ctrl_tb;
   end
 
   // STIMULUS
+  // Returns at the last edge of the synchronizer, so the next rising edge is c0.
   task automatic release_reset();
     @(negedge clk);
     #50 rst_n = 1'b1;
+    repeat (SYNC_STAGES) @(posedge clk);
   endtask
 
   task automatic wait_conversions(input int count);
