@@ -1,0 +1,16 @@
+read_liberty $::env(TIMING_LIB)
+read_db $::env(FLOW_RESULTS)/6_final.odb
+read_sdc $::env(FLOW_SDC)
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+set_propagated_clock [all_clocks]
+
+# Each report names its library first, so a report of the other corner is refused.
+set report $::env(TIMING_REPORT)
+set library [get_name [lindex [get_libs *] 0]]
+foreach {kind delay} {setup max hold min} {
+  set file [open $report.$kind w]
+  puts $file "library $library"
+  close $file
+  report_checks -path_delay $delay -group_path_count 5 -format full_clock_expanded -digits 4 >> $report.$kind
+}
+check_setup -verbose > $report.check_setup
