@@ -90,14 +90,17 @@ def analyse(table, vdd, vref, codes=CODES):
 
     # POWER
     window = (starts[0], starts[7])
-    analog = average(time, vdd * column(table, "iavdd") + vref * column(table, "ivref"), *window)
+    supply = average(time, vdd * column(table, "iavdd"), *window)
+    reference = average(time, vref * column(table, "ivref"), *window)
     digital = average(time, vdd * column(table, "idvdd"), *window)
 
     return {
         "code_error_lsb": float(max(errors)),
         "tag_errors": float(tag_errors),
         "sequence_errors": float(sequence_errors),
-        "analog_power_uw": analog * 1e6,
+        "analog_power_uw": (supply + reference) * 1e6,
+        "avdd_power_uw": supply * 1e6,
+        "reference_power_uw": reference * 1e6,
         "digital_power_uw": digital * 1e6,
         "codes": per_antenna,
         "kept": kept,
@@ -110,7 +113,8 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         vref = float(os.environ["SIGNOFF_VREF"])
         result = analyse(read_wrdata(os.path.join(folder, "slots4.txt")), vdd, vref)
-        for name in ("code_error_lsb", "tag_errors", "sequence_errors", "analog_power_uw", "digital_power_uw"):
+        for name in ("code_error_lsb", "tag_errors", "sequence_errors", "analog_power_uw", "avdd_power_uw",
+                     "reference_power_uw", "digital_power_uw"):
             figure(name, result[name])
         for antenna in range(ANTENNAS):
             figure(f"code_ant{antenna}", float(result["codes"].get(antenna, -1)))

@@ -71,6 +71,8 @@ def test_clean_run_has_no_error():
 def test_power_counts_avdd_and_reference_at_their_own_voltages():
     result = slots4.analyse(run_table(iavdd=1e-6, ivref=0.5e-6, idvdd=2e-6), VDD, VREF)
     assert result["analog_power_uw"] == pytest.approx(1.2 + 0.4, rel=1e-6)
+    assert result["avdd_power_uw"] == pytest.approx(1.2, rel=1e-6)
+    assert result["reference_power_uw"] == pytest.approx(0.4, rel=1e-6)
     assert result["digital_power_uw"] == pytest.approx(2.4, rel=1e-6)
 
 
