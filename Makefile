@@ -6,10 +6,12 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists clean
-all: netlists cosim layout
+all: netlists cosim layout model
 
 include rtl/cosim.mk
 include layout/layout.mk
+include model/model.mk
+include flow/flow.mk
 
 netlists: $(NETLISTS)
 
@@ -63,7 +65,6 @@ test: all deps pytest rtl_tb sar_ctrl_synth
 plot_deps:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 
-plots: all plot_deps layout_plot
-	signoff sim signoff/ortolan_slot.toml ron_sweep
-	signoff sim signoff/ortolan_slot.toml slots4 --corner tt
-	python3 doc/plots.py
+# Drawn from the folder of the last `make test`, so every curve is that run's.
+plots: plot_deps layout_plot
+	python3 doc/plots.py build/signoff/ortolan_slot
