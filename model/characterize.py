@@ -185,6 +185,22 @@ def core_line(track="track", clock="cmp_clk", dp=None, dn=None):
     return f".include {SAR_CORE}\nxcore vinp vinn vref avdd 0 {track} {clock}\n+ {dp}\n+ {dn} cmp sar_core"
 
 
+# Supplies, reference and mixer of the decks that hold the whole sar_core.
+FRONT_SOURCES = f"""* SUPPLIES
+vanalog avdd 0 {{vdd}}
+vdigital dvdd 0 {{vdd}}
+vreference reference 0 {{vref}}
+rreference reference vref 50
+vlow low 0 0
+
+* MIXER, 5 KOHM A SIDE
+vsourcep sourcep 0 dc {INPUT_CM}
+vsourcen sourcen 0 dc {INPUT_CM}
+rsourcep sourcep vinp 5k
+rsourcen sourcen vinn 5k
+"""
+
+
 # RON OF THE SAMPLING GATES
 
 def ron_deck():
@@ -278,19 +294,7 @@ destroy all
     return f"""
 {core_line()}
 
-* SUPPLIES
-vanalog avdd 0 {{vdd}}
-vdigital dvdd 0 {{vdd}}
-vreference reference 0 {{vref}}
-rreference reference vref 50
-vlow low 0 0
-
-* MIXER, 5 KOHM A SIDE
-vsourcep sourcep 0 dc {INPUT_CM}
-vsourcen sourcen 0 dc {INPUT_CM}
-rsourcep sourcep vinp 5k
-rsourcen sourcen vinn 5k
-
+{FRONT_SOURCES}
 * TRACK AND COMPARATOR CLOCK THROUGH THE CONVERTER'S BOUNDARY CELLS
 * The operating point is solved tracking, so the plates start settled at the input. The
 * comparator stays in reset. The bit inputs hold still, so they are tied low directly.
@@ -448,19 +452,7 @@ def dac_deck():
     return f"""
 {core_line(dp=dp, dn=dn)}
 
-* SUPPLIES
-vanalog avdd 0 {{vdd}}
-vdigital dvdd 0 {{vdd}}
-vreference reference 0 {{vref}}
-rreference reference vref 50
-vlow low 0 0
-
-* MIXER, 5 KOHM A SIDE
-vsourcep sourcep 0 dc {INPUT_CM}
-vsourcen sourcen 0 dc {INPUT_CM}
-rsourcep sourcep vinp 5k
-rsourcen sourcen vinn 5k
-
+{FRONT_SOURCES}
 * BOUNDARY CELLS
 * The plates are sampled at 10 ns and float from then on, so a plate settles through the
 * drivers and the array alone. Bit 8 of both sides is pulled down and, 200 ns later, back up
