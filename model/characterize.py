@@ -35,6 +35,9 @@ SEARCH_PASSES = 40       # at one common mode
 DELAY_STEPS = (10e-3, 1e-3)
 PASS_NAMES = ("pass_cm", "pass_test", "pass_decision", "pass_level", "pass_swing")
 MISS = 9e99              # value a measure keeps when it fails
+# A transient runs on past its last read, because a find at the stop time itself can fall
+# outside the last step and fail.
+READ_MARGIN_NS = 10
 
 # Lines of an ngspice log that void a run. A failed measure prints "Error: measure" and "failed!".
 LOG_FAULTS = re.compile(r"error|failed!|timestep too small|aborted|transient op|optran|not available"
@@ -267,7 +270,7 @@ def held_pairs():
     return [(level, round(2 * INPUT_CM - level, 2)) for level in GATE_V]
 
 
-def held_deck():
+def held_deck(max_step_ns=10):
     read = (TRACK_EDGE + HOLD_READ) * 1e9
     check = (TRACK_EDGE + HOLD_CHECK) * 1e9
     edge = TRACK_EDGE * 1e9
@@ -275,7 +278,7 @@ def held_deck():
     for input_p, input_n in held_pairs():
         points.append(f"""alter vsourcep dc = {input_p}
 alter vsourcen dc = {input_n}
-tran 1n {read:.1f}n 0 10n
+tran 1n {read + READ_MARGIN_NS:.1f}n 0 {max_step_ns}n
 let held_p = {MISS}
 let held_n = {MISS}
 let early_p = {MISS}
@@ -579,7 +582,7 @@ def offset_deck(setting, ctop):
 let minus = {OFFSET_CM[0]} - (const.found[0] + {step}) / 2
 alter vsourcep dc = $&plus
 alter vsourcen dc = $&minus
-tran 0.1n {read:.1f}n 0 0.5n
+tran 0.1n {read + READ_MARGIN_NS:.1f}n 0 0.5n
 let clock_edge = {MISS}
 let decided = {MISS}
 meas tran clock_edge when v(cmp_clk)={half} fall=1
@@ -637,7 +640,7 @@ while const.level < 4
     let minus = const.cm - const.test / 2
     alter vsourcep dc = $&plus
     alter vsourcen dc = $&minus
-    tran 0.1n {read:.1f}n 0 2n
+    tran 0.1n {read + READ_MARGIN_NS:.1f}n 0 2n
     let level_read = {MISS}
     let swing_read = {MISS}
     meas tran level_read find v(cmp) at={read:.1f}n
@@ -938,8 +941,18 @@ def characterize(setting, params_path):
     plus = waveforms.read_wrdata(os.path.join(setting.folder, "ron_plus.txt"))
     minus = waveforms.read_wrdata(os.path.join(setting.folder, "ron_minus.txt"))
     ron_p, ron_n = ron_from_sweeps(plus, minus)
-    log = run_deck(setting, "held", "characterize held: top plate after the sampling edge against input",
-                   held_deck())
+    # The kit's isolbox diodes can stop a held run with timestep too small just after the track
+    # edge at some seeds. Such a run is repeated once with a ten times shorter largest step,
+    # which took 97 s instead of 22 s where it was needed.
+    title = "characterize held: top plate after the sampling edge against input"
+    try:
+        log = run_deck(setting, "held", title, held_deck())
+        figures["held_repeated"] = 0
+    except CharacterizeError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log = run_deck(setting, "held_fine", title, held_deck(max_step_ns=1))
+        figures["held_repeated"] = 1
     held_p, held_n, drift = held_errors(echoed_rows(log, "held", 6))
 
     # DAC SETTLING

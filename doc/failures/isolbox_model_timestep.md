@@ -15,3 +15,7 @@ For a while the isolbox was drawn as its junction capacitance, 14 fF from the bo
 ## Runs
 
 `memory` at slow_cold with the isolbox and with the capacitor, both on the extracted array (`signoff sim` on probe configurations).
+
+## Again in the held-error sweep
+
+The model's characterization met the same stop once, in the held-error sweep of one mismatch seed (tt sample 4 with the comparator_sizing fault planted), 1 ns after the track edge at `xcore.xgatep.xdiso.xdpwdnw`. The same deck with a largest step of 1 ns instead of 10 ns completes (97 s instead of 22 s). `model/characterize.py` now repeats a held run that stops with timestep too small once at that step, and prints held_repeated. With the repeat, all 16 seeds of the faulty copy gave a DNL, from 54 to 60 LSB.
