@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. The plan was fixed where a case held, and the table keeps each case with its present result. R3-7 (a reset synchronizer in sar_ctrl) belongs to the logic's reset test, which is not built yet, and is not entered below.
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. The plan was fixed where a case held, and the table keeps each case with its present result.
 
 Results name their bench. Unless a seed or another netlist is named, they come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every bench that holds the array simulates the drawn array extracted by Magic, and every other block is on its schematic with estimated wire loads.
 
@@ -43,17 +43,17 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - With the latch pair one sigma off, decision 9 at 0.6 V and decision 0 at 0.2 V see offsets about 2.9 mV apart, which acts as a weight error.
      - serious
      - model_dnl takes the comparator offsets at 0.6, 0.4, 0.3 and 0.2 V at the sample's seed. The drift budget is a sigma of 0.25 LSB (0.39 mV). The comparator's tail is a thick-oxide switch, whose current rises 1.6 times from 0.6 V to 0.2 V common mode (2.3 times before), the latch devices are larger, and the SR latch loads both comparator outputs equally whatever it holds.
-     - ``offset_cm`` at ten seeds at tt: sigma of the drift 0.19 mV after three attempts (0.47 mV in the first cut), doc/failures/offset_drift_dr6.md. model_dnl is not built yet.
+     - ``offset_cm`` at ten seeds at tt: sigma of the drift 0.19 mV after three attempts (0.47 mV in the first cut), doc/failures/offset_drift_dr6.md. ``model_dnl`` takes the four offsets of each seed and reads a largest DNL of 0.47 LSB over its 16 seeds (0.9 LSB limit).
    * - DR-7
      - A tracking tau of 35 ns at the range ends and 110 ns at mid-scale lags a 10 kHz sine by up to 3.4 mV more at the zero crossings, near 54.6 dB.
      - serious
      - A flatness budget of 30 ns over the input range, and the model takes Ron against input at each corner.
-     - ``ron_sweep``: flatness 27.6 ns at slow_cold. The model is not built yet.
+     - ``ron_sweep``: flatness 28.5 ns at slow_cold. ``model`` at slow_cold reads 59.39 dB, and 59.95 dB with Ron held at its mean, so the term costs 0.56 dB there (third harmonic -69.1 dBc). At the other corners it costs under 0.1 dB.
    * - DR-8
      - Code loaded from the decision register at the c0 edge that registers decision 0 gives a stale bit 0, and codes ending in 00 hide it.
      - minor
      - Bit 0 is taken from cmp at c0, and the four-slot codes are 961, 67, 602 and 381.
-     - ``slots4`` at every corner reads all four codes within 2 LSB. ``tb/sar_ctrl_tb.sv`` has blanking and kept samples one LSB apart and passes. rtl_bench is not built yet.
+     - ``slots4`` at every corner reads all four codes within 2 LSB. ``tb/sar_ctrl_tb.sv`` has blanking and kept samples one LSB apart and passes. ``rtl_bench`` around the model checks every kept code against its own ten decisions, and 11 of its kept codes differ from their blanking code: 0 failures of 5625 checks.
    * - DR-9
      - One frame after reset ends before antenna 3 is judged, and its power includes the array's power-up charge.
      - minor
@@ -68,7 +68,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
      - minor
      - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
-     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 178 s a corner, and the offset search 785 s of one core for its 30 samples.
+     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 204 s a corner, the model bench, which makes its own transistor four-slot run, at most 274 s, and the offset search 743 s of one core for its 30 samples. CI took 1422 s of wall time on 8 cores.
    * - R2-1
      - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
      - serious
@@ -78,12 +78,12 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - A sine at exactly 10 kHz repeats every five samples of an antenna, so the model's SNDR sees about 2/5 of the static error and reads 55.4 dB for a true 53.0 dB.
      - serious
      - The model's tone is coherent with a cycle count coprime with the record, 1639 cycles in 4096 samples per antenna (10.004 kHz).
-     - Not built yet. The rule stands in the pending entry of the model.
+     - ``model`` records 4096 samples an antenna at 1639 cycles. The worst antenna reads 58.34 dB (fast_hot) to 59.39 dB (slow_cold). ``tests/test_spectrum.py`` reads an ideal 10-bit quantizer of the same record within 0.3 dB of 60.96 dB and refuses a record that is not coherent.
    * - R2-3
      - The model leaves out the signal-dependent charge injection of the sampling gate, so a cubic error of 1.5 LSB at the range ends turns a model reading of 54.5 dB into 53.7 dB.
      - serious
      - The model's characterization sweeps the differential held error of sample_tg with its real top-plate load against input at each corner and adds it to the sampled value.
-     - Not built yet. ``injection`` gives the held error at the four-slot inputs today, and the rule stands in the pending entry of the model.
+     - The characterization sweeps the held error of each gate at 21 inputs from 0.1 V to 1.1 V with sar_core as its load, at each corner and seed. Its largest magnitude is 0.32 mV (slow_cold) to 0.67 mV (fast_hot), and ``model`` with the term switched off moves by 0.04 dB at most.
    * - R3-1
      - slots4 at ff, 1.08 V, 85 C (bcs) and at ff, 1.32 V, -40 C (wcs) aborts before its first step with analog/event-driven alternations at the cmp_n bridge, and at ss, 1.08 V, 85 C with bcs passives it stays in its operating-point passes. Until the logic's first event d_cosim drives track and cmp_clk low, so the top plates float, the comparator evaluates equal inputs and the SR latch rests on the bridge threshold.
      - serious
@@ -114,11 +114,16 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - minor
      - A port table, and every figure says schematic or extracted with its run.
      - Reading.
+   * - R3-7
+     - rst_n is given as asynchronous assert, synchronous release, but sar_ctrl has no synchronizer, so a release within a flip-flop's recovery time of a clk edge can leave the cycle counter and the ring out of step.
+     - minor
+     - A two-flop release synchronizer in sar_ctrl. rst_n still forces track and the comparator reset at once, and the synchronized reset holds them until the logic runs. The first conversion starts at the third rising edge after the release.
+     - ``rtl_reset`` releases reset at 27 phases of the clock, down to 10 ps either side of a rising edge, on the RTL and on the routed netlist with typical delays: 0 unknown outputs, and every release starts a blanking conversion on antenna 0. ``make rtl_tb``: 3192 checks pass.
    * - DA-1
      - A fault written into the array's schematic reaches no simulation once the extracted array is put back.
      - serious
      - The model's circuit fault moves to a block that stays schematic and that the model characterizes: a comparator input device at a tenth of its width.
-     - Not planted yet. It stands in signoff/pending as fault_comparator_sizing, to be planted with the model.
+     - The [[fault]] comparator_sizing draws M1 at 0.22 um. Its offset reads -193 mV at 0.6 V and -282 mV at 0.2 V common mode at tt, and model_dnl reads |DNL| 57 LSB with 138 missing codes on that characterization, against 0.47 LSB for the design.
    * - DA-2
      - Coupling between top_p and top_n counts twice in the gain.
      - serious

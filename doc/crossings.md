@@ -43,3 +43,15 @@ slots4 with the extracted array, the final gate and the kept comparator. Before 
 | analog power | 5 uW | 1.15 uW | 0.99 uW | 1.46 uW |
 
 The fast, low-supply and slow-against-bcs runs used `.option chgtol=1e-16`; the fast-against-wcs run used the default tolerance, which slots4 keeps in CI (see failures/slots4_step_control.md).
+
+## Model
+
+The model bench and model_dnl at the fast, low-supply crossing (`signoff sim signoff/ortolan_slot.toml model --corner fast_hot --at vdd=1.08`, and the same for model_dnl with its 16 seeds). Both characterize the blocks at that point first, on the extracted array and the schematic of every other block.
+
+| figure | limit | fast, low supply |
+|---|---|---|
+| model against the transistor four-slot run | 2 LSB | 0 (964, 64, 603, 380 in both) |
+| SNDR of the worst antenna, 10.004 kHz at -1 dBFS | 54 dB | 58.58 dB |
+| third harmonic of that antenna | | -75.5 dBc |
+| largest DNL over 16 seeds | 0.9 LSB | 0.45 LSB |
+| largest INL over 16 seeds | | 0.41 LSB |
