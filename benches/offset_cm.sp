@@ -8,7 +8,7 @@ vdvdd dvdd 0 {vdd}
 * CLOCK
 * Starts high (reset) and strobes once at 100 ns.
 vclk ck 0 pulse({vdd} 0 100n 1n 1n 207.35n 416.7n)
-xclkbuf clk ck dvdd dvdd 0 sg13g2_nand2b_2
+xclkbuf clk ck dvdd 0 sg13g2_buf_2
 
 * INPUTS
 vip sp 0 {vcm + vtest/2}
