@@ -59,6 +59,45 @@ A dwell is two conversions (10 us): the first is blanking and its code is droppe
 Each row of the specification and of the project's own design budgets, with its limit and its figure at each corner, as the CI run of `signoff run` printed it (`make test` in a fresh clone, both configurations). "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. The model rows are figures of the real-number model, whose parameters come from block simulations of that netlist at the same corner and seed. Rows marked stretch are printed and gate nothing.
 
 <!-- rows: written by doc/datasheet_table.py from the CI run; edit that, not this table -->
+Configuration `signoff/ortolan_slot.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| four_slots_typical | at most 3 LSB | 3 |  |  |  | extracted array (slots4) |
+| four_slots | at most 3 LSB | 3 | 2 | 2 | 3 | extracted array (slots4) |
+| slot_tags | at most 0 codes | 0 | 0 | 0 | 0 | extracted array (slots4) |
+| slot_sequence | at most 0 dwells | 0 | 0 | 0 | 0 | extracted array (slots4) |
+| slot_memory | at most 0.78 mV | 6.378e-05 | 0.003908 | 0.01551 | 2.678e-06 | extracted array (memory) |
+| analog_power | at most 5 uW | 1.192 |  |  |  | extracted array (slots4) |
+| comparator_noise | at most 0.6 mV rms | 0.2843 | 0.2919 | 0.1897 | 0.3722 | schematic (comparator_noise) |
+| dnl | at most 0.9 LSB | 0.1745 to 0.4654 over 16 seeds |  |  |  | model, characterized on the extracted array (model_dnl) |
+| sndr | at least 54 dB | 59.13 | 59.07 | 59.39 | 58.34 | model, characterized on the extracted array (model) |
+| model_agreement | at most 2 LSB | 0 | 1 | 1 | 0 | model, characterized on the extracted array (model) |
+| offset | at most 4 LSB (stretch) | 0.04 to 5.24 over 30 seeds |  |  |  | extracted array (offset) |
+| sndr_stretch | at least 56 dB (stretch) | 59.13 | 59.07 | 59.39 | 58.34 | model, characterized on the extracted array (model) |
+| logic_bench | at most 0 checks | 0 |  |  |  | logic (rtl_bench) |
+| logic_reset | at most 0 outputs | 0 |  |  |  | logic (rtl_reset) |
+| flow_setup_slow | at least 0 ns | 9.614 |  |  |  | logic (flow) |
+| flow_hold_slow | at least 0 ns | 0.38 |  |  |  | logic (flow) |
+| flow_setup_fast | at least 0 ns | 9.842 |  |  |  | logic (flow) |
+| flow_hold_fast | at least 0 ns | 0.1315 |  |  |  | logic (flow) |
+| flow_violations | at most 0 violations | 0 |  |  |  | logic (flow) |
+| decision_time | at most 150 ns | 28.26 | 70.7 | 127.5 | 16 | schematic (decision) |
+| four_slots_low_supply | at most 3 LSB |  |  |  | 3 at fast_hot vdd=1.08 | extracted array (slots4) |
+| budget_settling_tau | at most 109 ns (stretch) | 49.3 | 67.98 | 78.14 | 39.45 | extracted array (tracking_tau) |
+| budget_tracking_flatness | at most 30 ns (stretch) | 10.72 | 19.19 | 28.47 | 5.361 | extracted array (ron_sweep) |
+| budget_topplate_gain | at most 0.33 % (stretch) | 0.6029 | 0.5485 | 0.5356 | 0.6684 | extracted array (topplate_cap) |
+| budget_injection | at most 0.3 LSB (stretch) | 0.1722 | 0.09091 | 0.05712 | 0.2708 | extracted array (injection) |
+| budget_offset_drift | at most 0.39 mV (stretch) | not run | | | | |
+
+Configuration `signoff/cdac.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| array_dnl | at most 0.9 LSB | 0.0843 to 0.1983 over 16 seeds |  |  |  | extracted array (dac_weights) |
+| budget_array_topplate | at most 11 fF (stretch) | 31.68 | 31.66 |  | 31.66 | extracted array (dac_weights) |
+| budget_array_cross | at most 0.5 fF (stretch) | 0.05685 | 0.05685 |  | 0.05685 | extracted array (dac_weights) |
+| budget_wiring_weight | at most 0.1 LSB (stretch) | 0.07497 | 0.06877 |  | 0.0829 | extracted array (dac_weights) |
 <!-- end of rows -->
 
 ## Power
@@ -132,6 +171,7 @@ On-resistance of one sampling gate against input voltage at the four corners, fr
 - The top-plate parasitic is over its design budget: Cp/Ctot is 0.54% to 0.67% against 0.33%, and the array's share Cp,gnd + 2 Cpn is 31.7 fF against 11 fF. The four-slot row is met at 3 LSB at tt and fast_hot, with no margin left.
 - The converter offset under mismatch, a stretch row, reaches 5.24 LSB at one of 30 seeds against 4 LSB. There is no trim.
 - slots4 runs with the simulator's default charge tolerance. With 1e-16 it stops at fast_hot.
+- budget_offset_drift has no figure in this CI run. offset_cm was moved to the sg13g2_nand2b_2 clock cell for it, and one of its ten seeds stopped with timestep too small at the clock node. The bench is back on sg13g2_buf_2, and a separate run of it (`signoff sim signoff/ortolan_slot.toml offset_cm --samples 10`, schematic comparator) gave a sigma of 0.19 mV against the 0.39 mV budget.
 - The comparator noise is an estimate from .noise at a frozen point of the integration, because ngspice has no periodic noise analysis.
 - The model's characterization takes the driver pull-up with the plates floating rather than while tracking, the comparator delay after the operating point rather than after an opposite decision, and one averaged top-plate parasitic with no voltage dependence.
 - The flow's violations figure counts the router's DRC, antennas and unrouted nets. KLayout DRC and LVS of the routed logic were not run, and OpenSTA sets up no clock-gating check on the OR that makes cmp_clk.
