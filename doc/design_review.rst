@@ -68,7 +68,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - CI holds its time only while a full-converter run stays under 5 minutes, and an offset search by full conversions adds an hour of cores.
      - minor
      - The offset search runs on the first comparison only. Full-converter runs are capped near 5 minutes of one core.
-     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 204 s a corner, the model bench, which makes its own transistor four-slot run, at most 274 s, and the offset search 743 s of one core for its 30 samples. CI took 1422 s of wall time on 8 cores.
+     - CI prints the time of every bench run and its own wall time. In the CI run slots4 took at most 180 s a corner, the model bench, which makes its own transistor four-slot run, at most 263 s, and the offset search 701 s of one core for its 30 samples. CI took 1519 s of wall time on 8 cores.
    * - R2-1
      - At slow_cold a first comparison with +4.5 LSB after a 0 decision may not resolve by the c3 edge, and the wrong side is switched. The four-slot inputs put 141 mV or more on the first comparison, so no row sees it.
      - serious

@@ -32,7 +32,7 @@ A conversion takes 12 clock cycles, two of them tracking. A dwell is one blankin
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, and the curves. The summary below comes from one run of `.ci/run` in a fresh clone (`signoff run` on both configurations, 1422 s of wall time on 8 cores). "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. Model rows are figures of the real-number model, characterized on that netlist at the same corner and seed.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, and the curves. The summary below comes from one run of `.ci/run` in a fresh clone (`signoff run` on both configurations, 1519 s of wall time on 8 cores), which ended SIGNOFF PASS for both. "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. Model rows are figures of the real-number model, characterized on that netlist at the same corner and seed.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make slots4` | the main job: the whole converter converting four slots at tt, printing the kept codes and tags |
 | `make test` | the tests of the project's measurement code, the logic testbench in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 
-`.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing), calls `make test` and prints its own wall time. `signoff run` spreads each configuration's benches, corners, seeds and faults over the machine's cores. The two configurations run one after the other, because the array's takes about 15 s (extraction and LVS about a second each), and the converter's takes about 23 minutes on 8 cores. Its longest runs are the model bench (about 4.5 minutes a corner, a transistor four-slot run included) and slots4 (about 3.5 minutes a corner), and its faults rerun model_dnl's 16 seeds and rtl_bench. `make test` prints the time of every bench.
+`.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing), calls `make test` and prints its own wall time. `signoff run` spreads each configuration's benches, corners, seeds and faults over the machine's cores. The two configurations run one after the other, because the array's takes about 15 s (extraction and LVS about a second each), and the converter's takes about 25 minutes on 8 cores. Its longest runs are the model bench (up to 4.5 minutes a corner, a transistor four-slot run included) and slots4 (up to 3 minutes a corner), and its faults rerun model_dnl's 16 seeds and rtl_bench. `make test` prints the time of every bench.
 
 | other command | does |
 |---|---|
