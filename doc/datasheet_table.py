@@ -70,8 +70,11 @@ def cells(row, entries):
     other = []
     for entry in entries:
         where = entry["where"]
+        corner, _, statistic = where.partition(", ")
         if where in by_corner:
             by_corner[where].append(number(entry["value"]))
+        elif statistic and corner in by_corner:
+            by_corner[corner].append(f"{number(entry['value'])} ({statistic})")
         elif re.fullmatch(r"\w+ sample \d+", where):
             by_corner.setdefault(where.split()[0], []).append(entry)
         else:
