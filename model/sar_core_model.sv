@@ -279,7 +279,6 @@ module sar_core_model (
     ideal_noise      = $test$plusargs("ideal_noise");
     ideal_delay      = $test$plusargs("ideal_delay");
 
-    // Ideal weights are binary with each side's switched total, and no coupling across the sides.
     switched_p = 0.0;
     switched_n = 0.0;
     for (int k = 0; k < BITS; k++) begin
@@ -293,6 +292,7 @@ module sar_core_model (
       ron_mean_n += gate[RON_N][i] / GATE_POINTS;
     end
 
+    // Ideal weights are binary with each side's switched total, and no coupling across the sides.
     if (ideal_weights) begin
       real unit_p, unit_n;
       unit_p = switched_p / 511.0;

@@ -191,9 +191,7 @@ module rtl_bench;
 
   // DWELLS
   // Each dwell between two changes of the enables holds one blanking then one kept sample.
-  int  dwell_kept;
   bit  dwell_judged;
-  int  kept_at_change;
 
   // The forced load itself is no dwell boundary.
   always @(ant_en) begin
