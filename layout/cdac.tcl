@@ -35,7 +35,7 @@ set centroid_tracks {T 1 0 2 3 4 5}   ;# outer to inner; T, 2C, 1C first so that
 set borrow_columns {0 1 14 15}
 set borrow_rows {1 4 7 10 12 14 17 19 21 24 27 30}
 
-set output [expr {[info exists ::env(CDAC_GDS)] ? $::env(CDAC_GDS) : "build/layout/cdac.gds"}]
+set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/cdac.gds"}]
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
