@@ -41,7 +41,7 @@ slots4: all
 TOLERANCE_CORNER ?= tt
 slots4_tolerance: all
 	@mkdir -p $(BUILD)/tolerance
-	sed -e 's/^\.param period=/.option chgtol=1e-16\n.param period=/' -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/slots4.sp > $(BUILD)/tolerance/slots4_tight.sp
+	sed -e '1a .option chgtol=1e-16' -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's#^\.include slots4_run.inc#.include $(CURDIR)/benches/slots4_run.inc#' benches/slots4.sp > $(BUILD)/tolerance/slots4_tight.sp
 	sed 's#"benches/slots4.sp"#"$(BUILD)/tolerance/slots4_tight.sp"#' signoff/ortolan_slot.toml > $(BUILD)/tolerance/slots4_tight.toml
 	@grep -q '^\.option chgtol=1e-16$$' $(BUILD)/tolerance/slots4_tight.sp && grep -q slots4_tight.sp $(BUILD)/tolerance/slots4_tight.toml
 	/usr/bin/time -f 'default tolerance: %e s' signoff sim signoff/ortolan_slot.toml slots4 --corner $(TOLERANCE_CORNER)
@@ -68,3 +68,19 @@ plot_deps:
 # Drawn from the folder of the last `make test`, so every curve is that run's.
 plots: plot_deps layout_plot
 	python3 doc/plots.py build/signoff/ortolan_slot
+
+# RUNS AT THE CROSSINGS
+# A probe configuration: the converter's, with the three crossings of supply, temperature and
+# passives added as corners. Run one bench there with
+#   signoff sim build/crossings/ortolan_slot.toml BENCH --corner fast_wcs
+.PHONY: crossings_config
+crossings_config: $(BUILD)/crossings/ortolan_slot.toml
+$(BUILD)/crossings/ortolan_slot.toml: signoff/ortolan_slot.toml signoff/ortolan_slot.limits.toml
+	@mkdir -p $(dir $@)
+	{ cat signoff/ortolan_slot.limits.toml; \
+	  printf '\n[[corner]]\nname = "fast_low"\nprocess = "ff"\nvdd = 1.08\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = {vref = 0.8}\n'; \
+	  printf '\n[[corner]]\nname = "slow_bcs"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = {vref = 0.8}\n'; \
+	  printf '\n[[corner]]\nname = "fast_wcs"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = {vref = 0.8}\n'; \
+	} > $(BUILD)/crossings/ortolan_slot.limits.toml
+	sed 's#^include = "signoff/ortolan_slot.limits.toml"#include = "$(BUILD)/crossings/ortolan_slot.limits.toml"#' signoff/ortolan_slot.toml > $@
+	@grep -q '^include = "$(BUILD)/crossings/' $@

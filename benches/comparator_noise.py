@@ -6,9 +6,10 @@ import sys
 
 import numpy as np
 
-GM_MATCH = 0.01          # largest relative gm difference of the input pair
-GM_TRAN_VS_OP = 0.05     # held point must reproduce the transient gm
-
+GM_MATCH = 0.01          # largest relative gm difference of the two inputs
+TAIL_MATCH = 0.005       # held tail within 5 mV of the transient's, so the pair keeps its bias
+SATURATION = 0.2         # largest output conductance over gm of a device in saturation
+POINT_NAMES = ("tint", "vtail_tran", "vtail_op", "gmp", "gmn", "gdsp", "gdsn")
 
 class NoiseError(Exception):
     pass
@@ -57,21 +58,23 @@ def input_noise(freq, density, tint, gm):
     return integrated_noise(freq, density, tint) / gm
 
 
-def check_point(point):
-    """Refuse a held point that does not match the transient or leaves the pair unbalanced."""
-    gm1, gm2 = point["gmt1m"], point["gmt2m"]
-    op1, op2 = point["gmo1"], point["gmo2"]
-    if min(gm1, gm2, op1, op2) <= 0:
+def check_point(point, matched=True):
+    """Refuse a held point that leaves the pair's bias or saturation, or, where matched, unbalances it.
+
+    Returns the differential gm, the mean of the two inputs' transconductances.
+    """
+    gm_p, gm_n = point["gmp"], point["gmn"]
+    if min(gm_p, gm_n) <= 0:
         raise NoiseError("input pair gm is not positive")
-    if abs(gm1 - gm2) > GM_MATCH * max(gm1, gm2) or abs(op1 - op2) > GM_MATCH * max(op1, op2):
-        raise NoiseError(f"input pair gm differs: {gm1:.4g} and {gm2:.4g} S in the transient, "
-                         f"{op1:.4g} and {op2:.4g} S held")
-    if abs(op1 - gm1) > GM_TRAN_VS_OP * gm1:
-        raise NoiseError(f"held gm {op1:.4g} S is not the transient gm {gm1:.4g} S")
-    if point["sat1"] <= 0 or point["sat2"] <= 0:
-        raise NoiseError(f"input device out of saturation (vds - vdsat {point['sat1']:.3g} V, "
-                         f"{point['sat2']:.3g} V)")
-    return (gm1 + gm2) / 2
+    if matched and abs(gm_p - gm_n) > GM_MATCH * max(gm_p, gm_n):
+        raise NoiseError(f"input pair gm differs: {gm_p:.4g} S from inp, {gm_n:.4g} S from inn")
+    if abs(point["vtail_op"] - point["vtail_tran"]) > TAIL_MATCH:
+        raise NoiseError(f"held tail {point['vtail_op']:.4g} V is not the transient tail {point['vtail_tran']:.4g} V")
+    for side, gm in (("p", gm_p), ("n", gm_n)):
+        if point[f"gds{side}"] > SATURATION * gm:
+            raise NoiseError(f"input device out of saturation: output conductance {point[f'gds{side}']:.3g} S "
+                             f"against gm {gm:.3g} S on the {side} side")
+    return (gm_p + gm_n) / 2
 
 
 def check_log(path):
@@ -87,7 +90,7 @@ def main(folder):
     check_log(os.path.join(folder, "run.log"))
     table = read_table(os.path.join(folder, "noise_point.txt"))
     point = {name: float(values[0]) for name, values in table.items()}
-    for name in ("tint", "gmt1m", "gmt2m", "gmo1", "gmo2", "sat1", "sat2"):
+    for name in POINT_NAMES:
         if name not in point:
             raise NoiseError(f"noise_point.txt lacks {name}")
     gm = check_point(point)

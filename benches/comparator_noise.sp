@@ -52,13 +52,10 @@ set wr_vecnames
 
 * TRANSIENT AT THE CORNER
 save clk xdut.ip xdut.in outp outn xdut.tail avdd
-save @n.xdut.xm1.nsg13_lv_pmos[gm] @n.xdut.xm2.nsg13_lv_pmos[gm]
 tran 20p 760n
 let half = v(avdd)[0] / 2
 let ocm = (v(outp) + v(outn)) / 2
 let lth = v(avdd)[0] / 10
-let gmt1 = @n.xdut.xm1.nsg13_lv_pmos[gm]
-let gmt2 = @n.xdut.xm2.nsg13_lv_pmos[gm]
 * second strobe, clear of start-up
 meas tran tfall when v(clk)=$&half fall=2
 meas tran tend when ocm=$&lth rise=1 td=$&tfall
@@ -69,8 +66,6 @@ meas tran vinm find v(xdut.in) at=$&tmid
 meas tran vopm find v(outp) at=$&tmid
 meas tran vonm find v(outn) at=$&tmid
 meas tran vtailm find v(xdut.tail) at=$&tmid
-meas tran gmt1m find gmt1 at=$&tmid
-meas tran gmt2m find gmt2 at=$&tmid
 let vhold = (vipm + vinm) / 2
 
 * NOISE AT THE HELD POINT
@@ -82,32 +77,54 @@ alterparam hold_outp = $&vopm
 alterparam hold_outn = $&vonm
 reset
 op
-let gmo1 = @n.xdut.xm1.nsg13_lv_pmos[gm]
-let gmo2 = @n.xdut.xm2.nsg13_lv_pmos[gm]
-let sat1 = @n.xdut.xm1.nsg13_lv_pmos[vds] - @n.xdut.xm1.nsg13_lv_pmos[vdss]
-let sat2 = @n.xdut.xm2.nsg13_lv_pmos[vds] - @n.xdut.xm2.nsg13_lv_pmos[vdss]
 let vtail_op = v(xdut.tail)
 noise v(np,nn) vip dec 40 1k 1T
+
+* PAIR AT THE HELD POINT
+* Device parameters are not reachable in an extracted netlist, so the pair is measured at its
+* nodes: each input in turn drives 1 V of AC, and the difference of the held currents is the
+* differential gm. Each held node in turn then takes 1 V, and its current is the output
+* conductance that saturation keeps small against gm.
+setplot op1
+ac lin 1 1k 1k
+let gmp = abs(real(i(vhip)) - real(i(vhin)))
+set gmp_value = $&gmp
+alter @vip[acmag] = 0
+alter @vin[acmag] = 1
+ac lin 1 1k 1k
+let gmn = abs(real(i(vhip)) - real(i(vhin)))
+set gmn_value = $&gmn
+alter @vin[acmag] = 0
+alter @vhip[acmag] = 1
+ac lin 1 1k 1k
+let gdsp = abs(real(i(vhip)))
+set gdsp_value = $&gdsp
+alter @vhip[acmag] = 0
+alter @vhin[acmag] = 1
+ac lin 1 1k 1k
+let gdsn = abs(real(i(vhin)))
+set gdsn_value = $&gdsn
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 
 * OPERATING POINT REPORT
 setplot op1
 let tint = tran1.tint
-let gmt1m = tran1.gmt1m
-let gmt2m = tran1.gmt2m
+let vtail_tran = tran1.vtailm
+let gmp = $gmp_value
+let gmn = $gmn_value
+let gdsp = $gdsp_value
+let gdsn = $gdsn_value
 let tint_ns = tint * 1e9
 let vhold_mv = tran1.vhold * 1e3
-let vtail_tran_mv = tran1.vtailm * 1e3
+let vtail_tran_mv = vtail_tran * 1e3
 let vtail_op_mv = vtail_op * 1e3
-let gm1_tran_us = gmt1m * 1e6
-let gm2_tran_us = gmt2m * 1e6
-let gm1_op_us = gmo1 * 1e6
-let gm2_op_us = gmo2 * 1e6
-let m1_sat_mv = sat1 * 1e3
-let m2_sat_mv = sat2 * 1e3
+let gm_p_us = gmp * 1e6
+let gm_n_us = gmn * 1e6
+let gds_p_us = gdsp * 1e6
+let gds_n_us = gdsn * 1e6
 print tint_ns vhold_mv vtail_tran_mv vtail_op_mv
-print gm1_tran_us gm2_tran_us gm1_op_us gm2_op_us m1_sat_mv m2_sat_mv
-wrdata noise_point.txt tint gmt1m gmt2m gmo1 gmo2 sat1 sat2
+print gm_p_us gm_n_us gds_p_us gds_n_us
+wrdata noise_point.txt tint vtail_tran vtail_op gmp gmn gdsp gdsn
 .endc
 .end

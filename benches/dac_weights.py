@@ -45,14 +45,13 @@ def array_figures(couplings):
             step_n = (cpn * to_p + total["p"] * to_n) / determinant
             weights[(side, bit)] = step_p - step_n if side == "p" else step_n - step_p
 
-    # Fixed nets: avss and what the extraction grounds (substrate). The terminating
-    # unit is taken as the mean switched unit of its own side.
+    # Fixed nets: avss and what the extraction grounds (substrate). The array has no
+    # terminating unit, so all of it is parasitic.
     cp_gnd = {}
     for side in SIDES:
         held = sum(couplings[(side, source)] for source in SOURCES if source != f"vt{side}")
         grounded = total[side] - held
-        switched = sum(couplings[(side, f"vb{side}{bit}")] for bit in range(BITS))
-        cp_gnd[side] = couplings[(side, "vss")] + grounded - switched / (2 ** BITS - 1)
+        cp_gnd[side] = couplings[(side, "vss")] + grounded
     cross = max(couplings[(side, f"vb{other}{bit}")]
                 for side, other in (("p", "n"), ("n", "p")) for bit in range(BITS))
     return weights, cp_gnd, cpn, cross

@@ -107,24 +107,63 @@ def analyse(table, vdd, vref, codes=CODES):
     }
 
 
-def main():
+def end_errors(codes, expected):
+    """Gain error in percent and offset error in LSB from the two end codes, antennas 0 and 1.
+
+    The ends are symmetric about mid-scale (511.5), so the offset is the shift of their mean
+    and the gain the stretch of their span.
+    """
+    high, low = expected[0], expected[1]
+    if high + low != 1023 or high - low < 512:
+        raise ValueError(f"codes {high} and {low} are not ends symmetric about mid-scale")
+    if 0 not in codes or 1 not in codes:
+        raise WaveformError("the run has no kept code of antenna 0 or 1")
+    gain = ((codes[0] - codes[1]) / (high - low) - 1) * 100
+    offset = (codes[0] + codes[1]) / 2 - 511.5
+    return gain, offset
+
+
+def parse_codes(argv):
+    """CODES, or the four codes after --codes (comma-separated), and whether they are the ends run."""
+    if not argv:
+        return CODES, False
+    if len(argv) == 3 and argv[0] == "--codes" and argv[2] == "--ends":
+        ends = True
+    elif len(argv) == 2 and argv[0] == "--codes":
+        ends = False
+    else:
+        raise ValueError("usage: slots4.py [--codes C0,C1,C2,C3 [--ends]]")
+    codes = tuple(int(word) for word in argv[1].split(","))
+    if len(codes) != ANTENNAS or not all(0 <= code <= 1023 for code in codes):
+        raise ValueError(f"four codes from 0 to 1023 are needed, not {argv[1]}")
+    return codes, ends
+
+
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        codes, ends = parse_codes(argv)
         vdd = float(os.environ["SIGNOFF_VDD"])
         vref = float(os.environ["SIGNOFF_VREF"])
-        result = analyse(read_wrdata(os.path.join(folder, "slots4.txt")), vdd, vref)
+        result = analyse(read_wrdata(os.path.join(folder, "slots4.txt")), vdd, vref, codes)
         for name in ("code_error_lsb", "tag_errors", "sequence_errors", "analog_power_uw", "avdd_power_uw",
                      "reference_power_uw", "digital_power_uw"):
             figure(name, result[name])
         for antenna in range(ANTENNAS):
             figure(f"code_ant{antenna}", float(result["codes"].get(antenna, -1)))
+        if ends:
+            gain, offset = end_errors(result["codes"], codes)
+            figure("gain_error_pct", gain)
+            figure("gain_error_abs_pct", abs(gain))
+            figure("offset_error_lsb", offset)
+            figure("offset_error_abs_lsb", abs(offset))
         for entry in result["kept"]:
             print(f"kept: sample {entry['sample'] * 1e6:.3f} us antenna {entry['antenna']} code {entry['code']} tag {entry['tag']}")
-    except (KeyError, WaveformError) as error:
+    except (KeyError, ValueError, WaveformError) as error:
         print(f"slots4: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -53,7 +53,8 @@ def injection(values):
 
 
 def topplate(values):
-    """The larger top-plate parasitic over both sides and both levels, with its ratio to the array."""
+    """The larger top-plate parasitic over both sides and both levels, and its ratio to 512 units,
+    which is the gain error."""
     worst = None
     for level in (600, 200):
         ctot = need(values, f"ctot_{level}_ff")[0]
@@ -64,7 +65,7 @@ def topplate(values):
     cp, ctot = worst
     if ctot <= 0:
         raise FigureError("the array capacitance is not positive")
-    return {"cp_ff": cp, "cp_ratio_pct": 100 * cp / ctot}
+    return {"cp_ff": cp, "gain_error_pct": 100 * cp / ctot}
 
 
 READERS = {"decision": decision, "injection": injection, "topplate_cap": topplate}

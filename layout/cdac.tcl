@@ -18,6 +18,10 @@ set via 0.2
 set via_offset 2.51       ;# Via4 centre from the unit centre, 0.81 clear of the MIM edge at 1.6
 set tab_low -2.0          ;# tabs sit low in the row so that no track reaches under the row-31 strap
 set tab_high -1.7
+set dummy_column 7        ;# terminating unit's place, now a dummy
+set dummy_row 16
+set dummy_clear 3.04      ;# top_p strap 1.64 from the dummy unit's own 2.8 um contact metal (TM1.b)
+set dummy_via 2.5         ;# TopVia1 1.17 from the MIM contact
 set bus_pitch 0.8
 set bus_width 0.4
 set rows 32
@@ -210,8 +214,20 @@ foreach side {-1 1} name {top_p top_n} {
         set u [column_u $column]
         set outer [expr {$column == 0 ? $edge_half : $inner_strap / 2}]
         set inner [expr {$column == $columns - 1 ? $edge_half : $inner_strap / 2}]
-        rect m6 [expr {$side * ($u + $outer)}] [expr {[row_y 0] - $edge_half}] \
-            [expr {$side * ($u - $inner)}] [expr {$top_row_y + $edge_half}]
+        set low [expr {[row_y 0] - $edge_half}]
+        set high [expr {$top_row_y + $edge_half}]
+        if {$column == $dummy_column} {
+            # The strap parts round the dummy's own pad, and its lower part reaches
+            # the top row through the next column's strap.
+            set cut [expr {[row_y $dummy_row]}]
+            rect m6 [expr {$side * ($u + $outer)}] $low [expr {$side * ($u - $inner)}] [expr {$cut - $dummy_clear}]
+            rect m6 [expr {$side * ($u + $outer)}] [expr {$cut + $dummy_clear}] [expr {$side * ($u - $inner)}] $high
+            set next [column_u [expr {$column - 1}]]
+            rect m6 [expr {$side * ($u + $outer)}] [expr {[row_y 0] - $half_pad}] \
+                [expr {$side * ($next - $inner_strap / 2)}] [expr {[row_y 0] + $half_pad}]
+        } else {
+            rect m6 [expr {$side * ($u + $outer)}] $low [expr {$side * ($u - $inner)}] $high
+        }
     }
     rect m6 [expr {$side * [column_u 0]}] [expr {$top_row_y - $join_half}] \
         [expr {$side * [column_u [expr {$columns - 1}]]}] [expr {$top_row_y + $join_half}]
@@ -220,6 +236,20 @@ foreach side {-1 1} name {top_p top_n} {
     rect v6 [expr {$x - 0.95}] [expr {$top_row_y - 0.95}] [expr {$x + 0.95}] [expr {$top_row_y + 0.95}]
     rect m7 [expr {$x - 1.0}] [expr {$top_row_y - 1.0}] [expr {$x + 1.0}] $exit_y
     port_label $name m7 [expr {$x - 1.0}] [expr {$exit_y - 2.0}] [expr {$x + 1.0}] $exit_y
+}
+
+# DUMMY IN THE TERMINATING UNIT'S PLACE
+# The top plates' own parasitic stands in for the terminating unit, so its unit
+# keeps its place in the centroid as a dummy: the plate already reaches avss on
+# the T track, and the MIM ties to it through a TopMetal1 pad and a TopVia1 on
+# a Metal5 landing in the centroid channel.
+foreach side {-1 1} {
+    set u [column_u $dummy_column]
+    set y [row_y $dummy_row]
+    set via_u [expr {$u - $dummy_via}]
+    rect m6 [expr {$side * ($via_u - 0.75)}] [expr {$y - $half_pad}] [expr {$side * ($u + 0.84)}] [expr {$y + $half_pad}]
+    rect v5 [expr {$side * ($via_u - 0.31)}] [expr {$y - 0.31}] [expr {$side * ($via_u + 0.31)}] [expr {$y + 0.31}]
+    rect m5 [expr {$side * ($via_u - 0.5)}] [expr {$y - 0.5}] [expr {$side * ($u - $plate_half + 0.1)}] [expr {$y + 0.5}]
 }
 
 # BOTTOM PLATES

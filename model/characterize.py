@@ -803,13 +803,10 @@ set wr_vecnames
 
 * TRANSIENT AT THE CORNER, SECOND STROBE
 save cmp_clk xcomparator.ip xcomparator.in outp outn xcomparator.tail
-save @n.xcomparator.xm1.nsg13_lv_pmos[gm] @n.xcomparator.xm2.nsg13_lv_pmos[gm]
 tran 20p {stop:.1f}n 0 0.5n
 let half = {setting.vdd / 2}
 let ocm = (v(outp) + v(outn)) / 2
 let lth = {setting.vdd / 10}
-let gmt1 = @n.xcomparator.xm1.nsg13_lv_pmos[gm]
-let gmt2 = @n.xcomparator.xm2.nsg13_lv_pmos[gm]
 let tfall = {MISS}
 let tend = {MISS}
 meas tran tfall when v(cmp_clk)=$&half fall=2
@@ -820,8 +817,7 @@ meas tran vipm find v(xcomparator.ip) at=$&tmid
 meas tran vinm find v(xcomparator.in) at=$&tmid
 meas tran vopm find v(outp) at=$&tmid
 meas tran vonm find v(outn) at=$&tmid
-meas tran gmt1m find gmt1 at=$&tmid
-meas tran gmt2m find gmt2 at=$&tmid
+meas tran vtailm find v(xcomparator.tail) at=$&tmid
 let vhold = (vipm + vinm) / 2
 
 * NOISE AT THE HELD POINT
@@ -832,39 +828,55 @@ alterparam hold_outp = $&vopm
 alterparam hold_outn = $&vonm
 reset
 op
-let gmo1 = @n.xcomparator.xm1.nsg13_lv_pmos[gm]
-let gmo2 = @n.xcomparator.xm2.nsg13_lv_pmos[gm]
-let sat1 = @n.xcomparator.xm1.nsg13_lv_pmos[vds] - @n.xcomparator.xm1.nsg13_lv_pmos[vdss]
-let sat2 = @n.xcomparator.xm2.nsg13_lv_pmos[vds] - @n.xcomparator.xm2.nsg13_lv_pmos[vdss]
+let vtail_op = v(xcomparator.tail)
 noise v(np,nn) vsourcep dec 40 1k 1T
+
+* PAIR AT THE HELD POINT, FROM ITS NODES
+setplot op1
+ac lin 1 1k 1k
+let gmp = abs(real(i(vhold_ip)) - real(i(vhold_in)))
+set gmp_value = $&gmp
+alter @vsourcep[acmag] = 0
+alter @vsourcen[acmag] = 1
+ac lin 1 1k 1k
+let gmn = abs(real(i(vhold_ip)) - real(i(vhold_in)))
+set gmn_value = $&gmn
+alter @vsourcen[acmag] = 0
+alter @vhold_ip[acmag] = 1
+ac lin 1 1k 1k
+let gdsp = abs(real(i(vhold_ip)))
+set gdsp_value = $&gdsp
+alter @vhold_ip[acmag] = 0
+alter @vhold_in[acmag] = 1
+ac lin 1 1k 1k
+let gdsn = abs(real(i(vhold_in)))
+set gdsn_value = $&gdsn
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot op1
 let tint = tran1.tint
-let gmt1m = tran1.gmt1m
-let gmt2m = tran1.gmt2m
-wrdata noise_point.txt tint gmt1m gmt2m gmo1 gmo2 sat1 sat2
+let vtail_tran = tran1.vtailm
+let gmp = $gmp_value
+let gmn = $gmn_value
+let gdsp = $gdsp_value
+let gdsn = $gdsn_value
+wrdata noise_point.txt tint vtail_tran vtail_op gmp gmn gdsp gdsn
 quit
 .endc"""
 
 
 def pair_gm(point):
-    """gm of the input pair at the held point, checked by the comparator_noise bench.
+    """Differential gm of the input pair at the held point, checked by the comparator_noise bench.
 
     That bench refuses a pair whose two gm differ by more than 1%, which guards it against a
     latched point. A comparator with a sizing slip has such a pair and must still be measured,
-    so each device is then checked alone (held gm against transient gm, saturation), and the
-    noise is referred to the mean gm, the transconductance of a differential input.
+    so its bias and saturation are checked without the match, and the noise is referred to
+    the mean gm, the transconductance of a differential input.
     """
     try:
         return comparator_noise.check_point(point)
     except comparator_noise.NoiseError:
-        for mine, other in (("1", "2"), ("2", "1")):
-            alone = dict(point)
-            alone[f"gmt{other}m"], alone[f"gmo{other}"], alone[f"sat{other}"] = (
-                point[f"gmt{mine}m"], point[f"gmo{mine}"], point[f"sat{mine}"])
-            comparator_noise.check_point(alone)
-    return (point["gmt1m"] + point["gmt2m"]) / 2
+        return comparator_noise.check_point(point, matched=False)
 
 
 def noise_estimate(folder, log_text):
@@ -877,7 +889,7 @@ def noise_estimate(folder, log_text):
             raise CharacterizeError("the noise run found an operating point by transient")
         table = comparator_noise.read_table(os.path.join(folder, "noise_point.txt"))
         point = {name: float(values[0]) for name, values in table.items()}
-        missing = [name for name in ("tint", "gmt1m", "gmt2m", "gmo1", "gmo2", "sat1", "sat2") if name not in point]
+        missing = [name for name in comparator_noise.POINT_NAMES if name not in point]
         if missing:
             raise CharacterizeError(f"noise_point.txt lacks {', '.join(missing)}")
         gm = pair_gm(point)
@@ -887,7 +899,7 @@ def noise_estimate(folder, log_text):
         sigma = comparator_noise.input_noise(spectrum["frequency"], spectrum["onoise_spectrum"], point["tint"], gm)
     except comparator_noise.NoiseError as error:
         raise CharacterizeError(f"noise: {error}") from None
-    return sigma, gm, point["gmt2m"] / point["gmt1m"]
+    return sigma, gm, point["gmn"] / point["gmp"]
 
 
 # PARAMETER FILE
@@ -1005,14 +1017,20 @@ def characterize(setting, params_path):
 
 
 def slots4_deck(folder):
-    """The body of benches/slots4.sp with its includes made absolute, and its title."""
+    """The body of benches/slots4.sp with its includes made absolute or inlined, and its title."""
     with open(SLOTS4_DECK) as handle:
         lines = handle.read().splitlines()
     body = []
     for line in lines[1:]:
         if re.match(r"\s*\.include\s", line, re.IGNORECASE):
             name = line.split()[1]
-            line = f".include {os.path.normpath(os.path.join(os.path.dirname(SLOTS4_DECK), name))}"
+            path = os.path.normpath(os.path.join(os.path.dirname(SLOTS4_DECK), name))
+            if name.endswith(".inc"):
+                # the run shared by the four-slot decks, inlined so that the deck stands alone
+                with open(path) as handle:
+                    line = handle.read().rstrip("\n")
+            else:
+                line = f".include {path}"
         elif re.match(r"\s*\.end\s*$", line, re.IGNORECASE):
             continue
         body.append(line)

@@ -305,7 +305,8 @@ module sar_core_model (
       end
     end
 
-    // Without parasitics a top plate sees its switched units and the terminating unit alone.
+    // An ideal top plate holds one unit beyond its switched ones, where the array once had its
+    // terminating unit and the parasitic now stands in.
     if (ideal_parasitics) begin
       cfixed_p = switched_p / 511.0;
       cfixed_n = switched_n / 511.0;

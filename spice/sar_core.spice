@@ -15,14 +15,14 @@ xdriver dp[8] dp[7] dp[6] dp[5] dp[4] dp[3] dp[2] dp[1] dp[0]
 xcomparator top_p top_n cmp_clk outp outn avdd avss comparator
 xlatch outp outn cmp avdd avss sr_latch
 
-* WIRES SAMPLE_TG
+* WIRES BETWEEN BLOCKS
+* Every leaf is drawn and extracted on its own, so these estimate only the nets that join
+* them, until the core is assembled.
 xwire_gate_top_p top_p avss cparasitic c=1f
 xwire_gate_top_n top_n avss cparasitic c=1f
 xwire_vinp vinp avss cparasitic c=5f
 xwire_vinn vinn avss cparasitic c=5f
 xwire_track track avss cparasitic c=10f
-
-* WIRES CDAC_DRIVER
 xwire_botp8 botp[8] avss cparasitic c=8f
 xwire_botp7 botp[7] avss cparasitic c=8f
 xwire_botp6 botp[6] avss cparasitic c=8f
@@ -59,13 +59,9 @@ xwire_dn3 dn[3] avss cparasitic c=2f
 xwire_dn2 dn[2] avss cparasitic c=2f
 xwire_dn1 dn[1] avss cparasitic c=2f
 xwire_dn0 dn[0] avss cparasitic c=2f
-
-* WIRES COMPARATOR
 xwire_comparator_p top_p avss cparasitic c=1.5f
 xwire_comparator_n top_n avss cparasitic c=1.5f
 xwire_cmp_clk cmp_clk avss cparasitic c=5f
-
-* WIRES SR_LATCH
 xwire_outp outp avss cparasitic c=1f
 xwire_outn outn avss cparasitic c=1f
 xwire_cmp cmp avss cparasitic c=3f

@@ -367,8 +367,8 @@ def test_delays_wrong_or_missing_fail(rows):
 # NOISE
 
 def write_noise(folder, density=2e-11, gm1=40e-6, gm2=40e-6, tint=8e-9):
-    names = ["tint", "gmt1m", "gmt2m", "gmo1", "gmo2", "sat1", "sat2"]
-    values = [tint, gm1, gm2, gm1 * 0.99, gm2 * 0.99, 0.3, 0.3]
+    names = ["tint", "vtail_tran", "vtail_op", "gmp", "gmn", "gdsp", "gdsn"]
+    values = [tint, 0.7, 0.701, gm1, gm2, gm1 * 0.02, gm2 * 0.02]
     (folder / "noise_point.txt").write_text("scale " + " ".join(names) + "\n0 " + " ".join(f"{v:.10e}" for v in values) + "\n")
     freq = np.logspace(3, 12, 361)
     (folder / "noise_spectrum.txt").write_text("frequency onoise_spectrum\n" +
@@ -392,7 +392,7 @@ def test_noise_unbalanced_pair_uses_mean_gm(tmp_path, gm1, gm2):
     assert sigma == pytest.approx(2e-11 * math.sqrt(1 / (2 * 8e-9)) / 26.5e-6, rel=0.02)
 
 
-@pytest.mark.parametrize("field, value", [("gmo2", 20e-6), ("sat1", -0.01)])
+@pytest.mark.parametrize("field, value", [("vtail_op", 0.68), ("gdsp", 20e-6), ("gdsn", 20e-6)])
 def test_noise_bad_held_point_fails(tmp_path, field, value):
     write_noise(tmp_path, gm2=30e-6)
     text = (tmp_path / "noise_point.txt").read_text().splitlines()

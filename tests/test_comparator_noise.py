@@ -30,7 +30,7 @@ wrdata noise_spectrum.txt onoise_spectrum
 
 
 def write_point(folder, **changes):
-    point = dict(tint=10e-9, gmt1m=100e-6, gmt2m=100e-6, gmo1=100e-6, gmo2=100e-6, sat1=0.2, sat2=0.2)
+    point = dict(tint=10e-9, vtail_tran=0.72, vtail_op=0.721, gmp=100e-6, gmn=100e-6, gdsp=5e-6, gdsn=5e-6)
     point.update(changes)
     names = ["avdd"] + list(point)
     values = [1.2] + list(point.values())
@@ -73,27 +73,33 @@ def test_main_prints_estimate(tmp_path, capsys):
 
 @pytest.mark.parametrize("first,second", [(100e-6, 90e-6), (90e-6, 100e-6)])
 def test_unequal_gm_fails(tmp_path, first, second):
-    write_point(tmp_path, gmt1m=first, gmt2m=second, gmo1=first, gmo2=second)
+    write_point(tmp_path, gmp=first, gmn=second)
     write_white(tmp_path, 2e-12)
     (tmp_path / "run.log").write_text("")
     with pytest.raises(cn.NoiseError, match="differs"):
         cn.main(str(tmp_path))
 
 
-@pytest.mark.parametrize("sat1,sat2", [(-0.01, 0.2), (0.2, -0.01)])
-def test_triode_fails(tmp_path, sat1, sat2):
-    write_point(tmp_path, sat1=sat1, sat2=sat2)
+def test_estimate_refers_to_the_mean_gm():
+    point = dict(tint=10e-9, vtail_tran=0.72, vtail_op=0.72, gmp=100e-6, gmn=50e-6, gdsp=1e-6, gdsn=1e-6)
+    assert cn.check_point(point, matched=False) == pytest.approx(75e-6)
+
+
+@pytest.mark.parametrize("gdsp,gdsn", [(30e-6, 5e-6), (5e-6, 30e-6)])
+def test_triode_fails(tmp_path, gdsp, gdsn):
+    write_point(tmp_path, gdsp=gdsp, gdsn=gdsn)
     write_white(tmp_path, 2e-12)
     (tmp_path / "run.log").write_text("")
     with pytest.raises(cn.NoiseError, match="saturation"):
         cn.main(str(tmp_path))
 
 
-def test_held_point_off_transient_fails(tmp_path):
-    write_point(tmp_path, gmo1=80e-6, gmo2=80e-6)
+@pytest.mark.parametrize("vtail_op", [0.71, 0.73])
+def test_held_point_off_transient_fails(tmp_path, vtail_op):
+    write_point(tmp_path, vtail_op=vtail_op)
     write_white(tmp_path, 2e-12)
     (tmp_path / "run.log").write_text("")
-    with pytest.raises(cn.NoiseError, match="transient gm"):
+    with pytest.raises(cn.NoiseError, match="transient tail"):
         cn.main(str(tmp_path))
 
 

@@ -25,7 +25,7 @@ def couplings(unit_counts=None, avss=2e-15, cpn=0.0, cross=None):
     for side, other in (("p", "n"), ("n", "p")):
         values[(side, f"vt{side}")] = TOTAL
         values[(side, f"vt{other}")] = cpn
-        values[(side, "vss")] = avss + UNIT  # terminating unit
+        values[(side, "vss")] = avss
         for bit in range(9):
             values[(side, f"vb{side}{bit}")] = unit_counts.get((side, bit), 2 ** bit) * UNIT
             values[(side, f"vb{other}{bit}")] = cross.get((side, bit), 0.0)
@@ -108,17 +108,14 @@ def test_worst_weight_error_in_both_orders(positive, negative, worst):
     assert result["weight_error_lsb"] > 0.15
 
 
-def test_fixed_net_capacitance_leaves_out_the_terminating_unit():
+def test_fixed_net_capacitance_is_avss_and_grounded_alike():
     values = couplings({("p", 2): 4.2}, avss=2e-15)
+    values[("n", "vss")] = 3e-15
+    values[("p", "vtp")] += 0.5e-15  # grounded by the extraction, on P alone
     result = dac_weights.figures(values)
-    # The terminating unit is taken as the mean switched unit of the side.
-    switched_p = (511 + 0.2) * UNIT
-    expected_p = 2e-15 + UNIT + grounded(values, "p") - switched_p / 511
-    expected_n = 2e-15 + UNIT + grounded(values, "n") - 511 * UNIT / 511
-    assert result["cp_gnd_p_ff"] == pytest.approx(expected_p * 1e15, rel=1e-9)
-    assert result["cp_gnd_n_ff"] == pytest.approx(expected_n * 1e15, rel=1e-9)
-    assert result["cp_gnd_n_ff"] - result["cp_gnd_p_ff"] == pytest.approx(
-        (0.2 * UNIT + 0.2 * UNIT / 511) * 1e15, rel=1e-6)
+    assert result["cp_gnd_p_ff"] == pytest.approx(2.0 + 0.5 + grounded(couplings({("p", 2): 4.2}), "p") * 1e15, rel=1e-9)
+    assert result["cp_gnd_n_ff"] == pytest.approx(3.0 + grounded(values, "n") * 1e15, rel=1e-9)
+    assert result["cp_gnd_p_ff"] != pytest.approx(result["cp_gnd_n_ff"])
 
 
 @pytest.mark.parametrize("heavier, lighter", [("p", "n"), ("n", "p")])

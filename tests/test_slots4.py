@@ -139,3 +139,49 @@ def test_table_missing_a_signal_fails():
     del table["tag1"]
     with pytest.raises(WaveformError):
         slots4.analyse(table, VDD, VREF)
+
+
+# ENDS RUN
+ENDS = (1011, 12, 541, 482)
+
+
+@pytest.mark.parametrize("high, low, gain, offset", [
+    (1013, 10, (1003 / 999 - 1) * 100, 0.0),   # stretched span, centred
+    (1009, 14, (995 / 999 - 1) * 100, 0.0),    # shrunk span
+    (1012, 13, 0.0, 1.0),                      # shifted up
+    (1010, 11, 0.0, -1.0),                     # shifted down
+])
+def test_end_errors_known_answers(high, low, gain, offset):
+    measured, shift = slots4.end_errors({0: high, 1: low, 2: 541, 3: 482}, ENDS)
+    assert measured == pytest.approx(gain, abs=1e-9)
+    assert shift == pytest.approx(offset, abs=1e-9)
+
+
+def test_end_errors_need_both_ends():
+    with pytest.raises(WaveformError):
+        slots4.end_errors({0: 1011, 2: 541, 3: 482}, ENDS)
+
+
+def test_end_errors_refuse_ends_off_centre():
+    with pytest.raises(ValueError):
+        slots4.end_errors({0: 1011, 1: 14}, (1011, 14, 541, 482))
+
+
+def test_ends_run_prints_gain_and_offset(tmp_path):
+    write(tmp_path / "slots4.txt", run_table(codes=(1013, 11, 541, 482)))
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "slots4.py"), "--codes", "1011,12,541,482", "--ends"],
+                          capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.8"})
+    assert done.returncode == 0, done.stderr
+    assert "code_error_lsb = 2" in done.stdout
+    assert f"gain_error_pct = {(1002 / 999 - 1) * 100:.6g}" in done.stdout
+    assert "offset_error_lsb = 0.5" in done.stdout
+
+
+@pytest.mark.parametrize("argv", [["--codes", "1011,12,541"], ["--codes", "1011,12,541,2000"], ["--ends"],
+                                  ["--codes", "a,b,c,d"]])
+def test_bad_codes_fail(tmp_path, argv):
+    write(tmp_path / "slots4.txt", run_table())
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "slots4.py"), *argv], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.8"})
+    assert done.returncode != 0

@@ -66,7 +66,7 @@ def topplate_values(p600, n600, p200, n200):
 def test_topplate_takes_the_larger_side_and_level(values):
     figures = worst_case.topplate(topplate_values(*values))
     assert figures["cp_ff"] == 33.0
-    assert figures["cp_ratio_pct"] == pytest.approx(100 * 33.0 / 8000.0)
+    assert figures["gain_error_pct"] == pytest.approx(100 * 33.0 / 8000.0)
 
 
 def test_script_prints_figures_from_the_run_log(tmp_path):

@@ -24,7 +24,8 @@ def main(path):
         "so the largest unit that still keeps (Ron,max - Ron,min) x Ctot under 30 ns at slow_cold",
         "gives the least gain error: 3.2 um (8.9 pF wcs, 28 ns), where 3.4 um would give 31 ns.",
         "Every unit is its own instance and draws its own mismatch. Top plate (PLUS, metal3) on top_p/top_n.",
-        "No dummies here, they come with the drawn view.}} 0 -400 0 0 0.3 0.3 {{}}",
+        "No terminating unit: the top plate's own parasitic stands in for it, and its place",
+        "in the drawn view is a dummy. No dummies here, they come with the drawn view.}} 0 -400 0 0 0.3 0.3 {{}}",
     ]
 
     pins = [("iopin", "top_p"), ("iopin", "top_n"), ("ipin", f"botp[{BITS - 1}:0]"),
@@ -54,7 +55,6 @@ def main(path):
             count = 1 << bit
             name = f"C{bit}{side}" if count == 1 else f"C{bit}{side}[{count - 1}:0]"
             capacitor(name, 200 + 120 * (BITS - 1 - bit), y, f"top_{side}", f"bot{side}[{bit}]")
-        capacitor(f"CT{side}", 200 + 120 * BITS, y, f"top_{side}", "avss")
 
     Path(path).write_text("\n".join(lines) + "\n")
 
