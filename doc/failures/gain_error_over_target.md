@@ -1,0 +1,48 @@
+# Gain error above its 0.3% target
+
+## What failed
+
+With top-plate sampling an input k LSB from mid-scale reads k (C_samp - 512 Cu) / 512 Cu LSB off, where C_samp is the capacitance of a top plate that is charged to the input at the sampling instant. `topplate_cap` prints that ratio as gain_error_pct. With the extracted array and its terminating unit it read 0.54% (slow_cold) to 0.67% (fast_hot), and inputs near the ends of the range read 3 to 4 LSB off (R4-1).
+
+## Where C_samp sits
+
+`topplate_cap` at 0.6 V on the top plates, comparator in reset, from `signoff sim signoff/ortolan_slot.toml topplate_cap` at each corner. The array and the gate are extracted (the gate from the project's own extraction, see sample_tg_isolbox_signoff.md); the comparator is its schematic.
+
+| part (fF, one side) | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 511 switched units | 8355.2 | 9142.0 | 9138.0 | 7571.9 |
+| terminating unit | none | none | none | none |
+| array wiring | 32.7 | 32.7 | 32.7 | 32.7 |
+| sampling gate | 14.8 | 14.2 | 13.4 | 15.2 |
+| comparator input | 4.8 | 5.0 | 4.6 | 4.9 |
+| estimated wires | 2.5 | 2.8 | 2.8 | 2.2 |
+| gain error | 0.46% | 0.40% | 0.39% | 0.53% |
+
+The extracted array's wiring does not follow the cap corner, while the units do, so the ratio is worst at fast_hot (bcs). The drawn gate holds 3.3 fF more than its schematic: 1.75 fF of wiring and the junction area that Magic gives the dummies on the shared diffusion.
+
+## Attempt 1: terminating unit out
+
+The array's own parasitic stands in for the terminating unit. Its place in the centroid (column 7, row 16 of each side) stays a dummy, with its MIM tied to avss through a TopMetal1 pad and a TopVia1 on a Metal5 landing in the centroid channel, and the strap of column 7 parts round it and reaches the top row through column 6. The side keeps its 16 x 32 common-centroid plan with 511 active units. LVS matches 1022 units, DRC is clean and array_dnl is unchanged (0.08 to 0.20 LSB over 16 seeds at tt).
+
+With the schematic gate and comparator the gain error fell by the expected 0.195%, to 0.35% (slow_cold) to 0.49% (fast_hot). The drawn gate then took it to the figures above.
+
+## Analysis of the array's part
+
+Scratch extractions of the array with one change each (`signoff extract` on build/work_gain/, tt) give top_p to avss:
+
+| change | top_p to avss |
+|---|---|
+| as drawn | 32.7 fF |
+| straps narrowed to the MIM contact (1.68 um) | 42.8 fF |
+| straps merged into one TopMetal1 plane a side | 34.6 fF |
+| edge straps widened towards the dummies | 36.6 fF |
+| ring dummies removed | 33.6 fF |
+
+The dummies are not the cause. Magic's extraction takes the MIM as a hole in the Metal5 plane, so TopMetal1 fringe over a MIM reaches the substrate (array_cp_over_budget.md), and a lone unit with its own contact metal extracts 0.32 fF from its top plate to the substrate. A silicon measurement or a field solver would be needed to say how much of the 32.7 fF is real; we have neither, so the extracted figure stands.
+
+## Not yet tried
+
+- Less capacitance at the sampling instant. The comparator input could join the top plate through a small switch after sampling, which would save at most its 4.8 fF (0.06%) less the switch's own junction. The gate's out diffusion could be drawn smaller. Both change blocks that have just been drawn.
+- Up to 0.4 unit taken into the upper bits, which the plan caps by its DNL cost.
+
+The row gain_error stays on the pending list with these figures.
