@@ -17,8 +17,9 @@ set well_apart 1.8            ;# NW.b1, wells of different nets
 set int_trunk 7.9
 set vdd_trunk 8.5
 set out_trunk 9.1
-set cap_half 3.35             ;# Metal5 plate of a 5.5 um MIM, 0.6 enclosure
-set mim_half 2.75
+set mim_side 4.6              ;# integrating capacitor, as the schematic's C1 and C2
+set cap_half [expr {$mim_side / 2 + 0.6}]   ;# Metal5 plate, 0.6 enclosure
+set mim_half [expr {$mim_side / 2}]
 set cap_x [expr {$int_trunk + 0.5 + 0.3 + $cap_half}]
 
 
@@ -375,7 +376,7 @@ foreach name [array names points] {
 # whole MIM to a Metal5 island on its node's trunk; each bottom plate reaches the
 # avss trunk through a Metal5 tab, with the Via4 more than 0.81 from the MIM (MIM.i).
 set cap_y [expr {($row_y(platch) + $row_y(input)) / 2}]
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w 5.5 l 5.5 doports 0]
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $mim_side l $mim_side doports 0]
 load comparator
 foreach side {-1 1} name {C1 C2} {
     set x [expr {$side * $cap_x}]

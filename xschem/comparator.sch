@@ -156,17 +156,17 @@ C {devices/lab_pin.sym} 920 50 2 0 {name=l44 sig_type=std_logic lab=avss}
 T {output reset low, as M9} 970 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C1
 model=cap_cmim
-w=5.5e-6
-l=5.5e-6
+w=4.6e-6
+l=4.6e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 220 2 0 {name=l45 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 900 280 2 0 {name=l46 sig_type=std_logic lab=avss}
-T {integrating capacitor, about 46 fF: noise goes as 4kT gamma / (gm/Id C dV), 0.45 mV target at fast_hot, and the time to decide at slow_cold as C} 970 230 0 0 0.2 0.2 {}
+T {integrating capacitor, 32.5 fF: with the 14 to 15 fF that the drawn wiring adds to ip and in, the node holds what the first cut held with 46 fF. Noise goes as 4kT gamma / (gm/Id C dV), 0.45 mV target at fast_hot, and the time to decide at slow_cold as C} 970 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C2
 model=cap_cmim
-w=5.5e-6
-l=5.5e-6
+w=4.6e-6
+l=4.6e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 370 2 0 {name=l47 sig_type=std_logic lab=in}
