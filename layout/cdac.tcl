@@ -28,7 +28,8 @@ set rows 32
 set columns 16
 
 # Column bits from the side's outer edge inwards. The two mixed columns at the
-# centroid carry 32C down to 1C and the terminating unit in bands of rows.
+# centroid carry 32C down to 1C in bands of rows, and the dummy in the place of the
+# terminating unit (T), whose plate keeps the T track to avss.
 set column_bits {8 7 8 6 8 7 8 mixed mixed 8 7 8 6 8 7 8}
 set centroid_tracks {T 1 0 2 3 4 5}   ;# outer to inner; T, 2C, 1C first so that row 15 and 16 tabs never cross
 

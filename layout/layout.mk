@@ -30,3 +30,4 @@ $(BUILD)/layout/sample_tg_pex.spice: $(BUILD)/layout/sample_tg.gds layout/sample
 .PHONY: layout_plot
 layout_plot: layout
 	$(or $(PYTHON_EXE),python3) doc/layout_plot.py
+	$(or $(PYTHON_EXE),python3) doc/leaves_plot.py
