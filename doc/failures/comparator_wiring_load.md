@@ -10,4 +10,4 @@ The pair tracks ran on Metal3 0.3 um wide at 0.55 um pitch, so most of the load 
 
 ## Fix
 
-The tracks are now 0.2 um wide at 0.7 um pitch, with the Metal4 trunks kept at 0.3 um. The load on ip and in fell to 14.8 fF and on each output to 18.9 fF, and every decision at slow_cold now resolves with the outputs 0.6 to 0.68 V apart 190 ns after the strobe. The block grew from 32.8 um x 27.0 um to 32.8 um x 30.4 um. The converter's decision_time row will show the remaining cost once signoff/ortolan_slot.toml takes this layout.
+The tracks are now 0.2 um wide at 0.7 um pitch, with the Metal4 trunks kept at 0.3 um. The load on ip and in fell to 14.8 fF and on each output to 18.9 fF, and every decision at slow_cold now resolves with the outputs 0.6 to 0.68 V apart 190 ns after the strobe. The block grew from 32.8 um x 27.0 um to 32.8 um x 30.4 um. The converter's decision_time row judges the remaining cost on this layout.
