@@ -48,21 +48,20 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-# Benches whose circuit holds the drawn array, which every converter bench simulates extracted.
-# signoff names a netlist "layout" only where every cell is extracted.
-ARRAY_BENCHES = {"slots4", "memory", "offset", "ron_sweep", "topplate_cap", "tracking_tau", "injection",
-                 "model", "model_dnl", "rtl_bench", "dac_weights"}
+CONFIGS = ("signoff/ortolan_slot.toml", "signoff/cdac.toml", "signoff/comparator.toml", "signoff/sample_tg.toml",
+           "signoff/cdac_driver.toml", "signoff/sr_latch.toml")
 
 
-def source(row, entries):
+def source(row, config):
+    """Every leaf of the converter is drawn and simulated from its extraction; the boundary stdcells stay the kit's."""
     bench = row["figure"].split(".")[0]
-    netlists = {entry["netlist"] for entry in entries}
-    kind = "extracted array" if "layout" in netlists or bench in ARRAY_BENCHES else "schematic"
     if bench in ("model", "model_dnl"):
-        return f"model, characterized on the {kind} ({bench})"
+        return f"model, characterized on the extracted leaves ({bench})"
     if bench in ("rtl_bench", "rtl_reset", "flow"):
         return f"logic ({bench})"
-    return f"{kind} ({bench})"
+    if config == CONFIGS[0]:
+        return f"extracted leaves ({bench})"
+    return f"extracted block ({bench})"
 
 
 def cells(row, entries):
@@ -99,14 +98,14 @@ def table(config, values):
         if not entries:
             lines.append(f"| {row['name']} | {limit(row)} | not run | | | | |")
             continue
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells(row, entries)) + f" | {source(row, entries)} |")
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells(row, entries)) + f" | {source(row, config)} |")
     return lines
 
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff")
     parts = []
-    for config in ("signoff/ortolan_slot.toml", "signoff/cdac.toml"):
+    for config in CONFIGS:
         name = os.path.splitext(os.path.basename(config))[0]
         parts += [f"Configuration `{config}`:", ""]
         parts += table(config, read_values(os.path.join(run, name, "spec", "values.csv"))) + [""]

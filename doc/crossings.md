@@ -55,3 +55,15 @@ The model bench and model_dnl at the fast, low-supply crossing (`signoff sim sig
 | third harmonic of that antenna | | -75.5 dBc |
 | largest DNL over 16 seeds | 0.9 LSB | 0.45 LSB |
 | largest INL over 16 seeds | | 0.41 LSB |
+
+## Overrange with every leaf drawn
+
+The overrange run (`benches/overrange.sp`: +0.85 V, +0.78 mV, -0.85 V and -0.78 mV slots, expected 1023, 512, 0 and 511) with every leaf drawn and extracted, run once outside CI on the probe configuration of `make crossings_config` (`signoff sim build/crossings/ortolan_slot.toml overrange --corner NAME`, each crossing from a copy of that file under its own name so that the runs keep separate folders). CI runs it at the four locked corners.
+
+| crossing | codes | code error | analog power |
+|---|---|---|---|
+| fast, low supply | 1023, 512, 0, 511 | 0 LSB | 1.16 uW |
+| slow against bcs | 1023, 512, 0, 511 | 0 LSB | 0.99 uW |
+| fast against wcs | stops at 3.02 us, timestep too small at xadc.cmp_clk_a | | |
+
+Before the leaves were drawn, the array with its terminating unit stopped at fast against wcs at 38.0 us at the comparator's tail (R4-2), and the array without it ran there to its end with the codes above. Both stops fall on a c3 edge, where the comparator resets after a latched decision while its tail floats. The case stays open in signoff/pending as comparator_tail_reset.

@@ -2,7 +2,7 @@
 
 ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC IP for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are separated in code. The conversion controller is also the slot sequencer. Its ring counter drives four one-hot antenna enables, each dwell holds one blanking and one kept conversion, and every kept code carries the tag of the antenna that was enabled when it was sampled. Each antenna is therefore sampled at 25 kS/s.
 
-The input is sampled on the top plates of two binary cap_cmim arrays of 512 units a side with monotonic switching. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.2 uW at 200 kS/s.
+The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side with monotonic switching, with no terminating unit. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.2 uW at 200 kS/s.
 
 ```
  vinp -5k- [sample_tg] -top_p-+- [cdac P] -botp<8:0>- [cdac_driver] <- dp<8:0> -+
