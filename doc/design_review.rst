@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. The plan was fixed where a case held, and the table keeps each case with its present result.
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1, R4-2, B-1, B-5, B-m1, B-m3; R4-3, B-2 to B-4 and B-m2 belong to the modes and the logic's power, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
 
-Results name their bench. Unless a seed or another netlist is named, they come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every bench that holds the array simulates the drawn array extracted by Magic, and every other block is on its schematic with estimated wire loads.
+Results name their bench. Unless a seed or another netlist is named, the rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Results name their bench. Unless a seed or another netlist is named, they come f
      - Coupling between top_p and top_n counts twice in the gain.
      - serious
      - A dummy column stands on the centre line, each side's top-plate straps stay over their own units, and the budget is Cp,gnd + 2 Cpn at 11 fF a side.
-     - ``dac_weights`` on the extracted array: Cpn 0 fF, Cp,gnd 31.7 fF a side, cross-coupling 0.057 fF. The 11 fF budget is missed after two recorded layouts and listed (doc/failures/array_cp_over_budget.md).
+     - ``dac_weights`` on the extracted array: Cpn 0 fF, Cp,gnd 32.7 fF a side with the terminating unit's place a dummy (31.7 fF before), cross-coupling 0.057 fF. The 11 fF budget is missed after two recorded layouts and listed (doc/failures/array_cp_over_budget.md).
    * - DA-3
      - Extraction time could break CI's 30 minutes.
      - serious
@@ -142,12 +142,42 @@ Results name their bench. Unless a seed or another netlist is named, they come f
    * - DA-5
      - 512 units and the terminating unit could read as 513 a side.
      - minor
-     - 512 a side, the terminating unit among them.
-     - LVS matches 1024 devices and 21 ports.
+     - 512 a side, the terminating unit among them. Since R4-1 the terminating unit has left the array and its place is a dummy, so a side holds 511 units.
+     - LVS matches 1022 devices and 21 ports.
    * - DA-6
      - Magic's MIM.i keeps Via4 0.81 um from the MIM, which the 0.6 um Metal5 enclosure does not hold.
      - minor
      - Unit pitch 5.1 um across the Via4 channels.
      - KLayout DRC in signoff and Magic's full rules read flat: zero errors.
+   * - R4-1
+     - Four slots near both ends of the range read 3 LSB off at tt and both slow corners and 4 LSB off at fast_hot and at ff, 1.08 V, 85 C on the extracted array. The cause is the gain error of top-plate sampling, (C_samp - 512 Cu) / 512 Cu of 0.54 to 0.67%.
+     - serious
+     - ``topplate_cap`` now prints C_samp by contributor, and the gain error is a row of its own (0.3%, 0.2% stretch). The terminating unit has left the array and its place is a dummy (attempt 1, -0.195%). The other two candidates are not yet tried, so the row is pending (doc/failures/gain_error_over_target.md).
+     - ``topplate_cap`` with every leaf drawn: gain error 0.49 / 0.43 / 0.42 / 0.56% (tt / slow_hot / slow_cold / fast_hot). At fast_hot C_samp is 511 units and 32.7 fF of array wiring, 15.2 fF of gate, 7.4 fF of comparator input and 2.2 fF of estimated wires. ``slots4_ends`` (codes 1011, 12, 541, 482), a row at every corner: 2 / 2 / 2 / 3 LSB, converted gain error 0.40 / 0.40 / 0.40 / 0.60% and offset error 0 LSB at every corner. ``slots4``: 2 / 2 / 2 / 3 LSB. 728 s of one core for the four runs of slots4_ends, 189 s at most.
+   * - R4-2
+     - +0.85 V and -0.85 V slots, each followed by a slot half an LSB from zero, stop at ff, 1.32 V, -40 C with wcs passives at 38.0 us, timestep too small at the comparator's tail.
+     - serious
+     - Cause: both stops fall on a c3 edge, where the comparator resets after a latched decision while its tail floats, held only by the leakage of the tail switch and its keeper. No circuit change yet: a tail pulled to avss in reset would cost about 38 ns of decision time at slow_cold. Open in signoff/pending (comparator_tail_reset).
+     - ``overrange``, a row at every corner: 1023, 512, 0, 511 at all four (725 s of one core, 190 s at most). Once outside CI (doc/crossings.md): the same codes at ff, 1.08 V, 85 C and at ss against bcs; at ff, 1.32 V, -40 C with wcs it runs to its end without the terminating unit on the schematic leaves, and stops at 3.02 us at the comparator's clock net with every leaf drawn.
+   * - B-1
+     - Absorbing a unit of parasitic in the upper bits widens every code below a 64-code boundary by about 63/64 LSB.
+     - serious
+     - Capped near 0.4 unit, and not used yet. The terminating unit's removal has no DNL cost, because that unit never switched.
+     - ``dac_weights`` over 16 seeds on the array with 511 units a side: array_dnl 0.09 to 0.20 LSB at tt. ``model_dnl`` over 16 seeds with every leaf drawn: largest DNL 0.47 LSB, largest INL 0.35 LSB.
+   * - B-5
+     - A larger unit against the memory budget leaves no room, and the flatness is 28.5 of 30 ns at slow_cold.
+     - serious
+     - A larger unit is dropped as a gain candidate. The unit stays 3.2 um.
+     - ``ron_sweep`` at slow_cold with the drawn gate: flatness 28.4 ns. ``tracking_tau``: 78.0 ns at slow_cold, 67.9 ns at slow_hot against 109 ns.
+   * - B-m1
+     - The drawing notes named a NOR latch and half-size gate dummies, where sr_latch is input inverters, a NAND pair and a dummy inverter, and the gate dummies are 0.3 of the main width on shared diffusion.
+     - minor
+     - The cells were drawn as built.
+     - LVS of sr_latch matches (signoff/sr_latch.toml), and its input load imbalance is below 0.001%. The gate's LVS is open because signoff cannot read the kit's isolbox; the kit's KLayout deck run by hand matched its nine MOS devices. ``injection`` with the drawn gate: 0.15 / 0.07 / 0.03 / 0.26 LSB against 0.3.
+   * - B-m3
+     - The plan gave no time for the new runs against CI's budget.
+     - minor
+     - Each new run is timed, and CI stays under 45 minutes.
+     - Per bench of one core, from the CI run: slots4_ends 728 s and overrange 725 s over their four corners; the leaves' own configurations 5 to 15 s of wall time each (comparator_offset 39 s, pullup_tau 18 s, sample_tg_injection 8 s and load_imbalance 1 s of benches). CI took 1948 s of wall time on 8 cores.
 
 Cases worked that held, from the first reading, are a +0.70 V conversion, the first frame after reset, a +0.85 V overrange at slow_cold, a 0.1 LSB input at slow_cold, rst_n released 2 ns before an edge, held-plate leakage at fast_hot, the drivers fed from 1.08 V to 1.32 V logic with their PMOS sources at vref, and the power budget.

@@ -32,29 +32,43 @@ A conversion takes 12 clock cycles, two of them tracking. A dwell is one blankin
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, and the curves. The summary below comes from one run of `.ci/run` in a fresh clone (`signoff run` on both configurations, 1519 s of wall time on 8 cores), which ended SIGNOFF PASS for both. "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. Model rows are figures of the real-number model, characterized on that netlist at the same corner and seed.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, the drawn blocks and the curves. The summary below comes from one run of `.ci/run` in a fresh clone (`signoff run` on every configuration, 1948 s of wall time on 8 cores). "Extracted leaves" means every analog leaf drawn in Magic and simulated from its extraction (the sampling gate from the project's own extraction, see the pending list), with estimated wire loads on the nets between the leaves. "Extracted block" is a leaf alone in its own configuration. Model rows are figures of the real-number model, characterized on the extracted leaves at the same corner and seed. The converter's configuration ended SIGNOFF OPEN, because its gain error row is on the pending list; the comparator, cdac_driver, sr_latch and cdac configurations ended SIGNOFF PASS, and sample_tg's SIGNOFF OPEN on its LVS (a tool row).
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|---|
-| four-slot code error (codes 961, 67, 602, 381) | 3 LSB | 3 | 2 | 2 | 3 | slots4, extracted array |
-| four-slot code error, ff at 1.08 V and 85 C | 3 LSB | | | | 3 | slots4, extracted array |
-| tag and sequence errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4, extracted array |
-| slot memory | 0.78 mV | 0.00006 | 0.0039 | 0.0155 | 0.000003 | memory, extracted array |
-| analog power (avdd and vref) | 5 uW | 1.19 | | | | slots4, extracted array |
-| comparator noise at 0.2 V, an estimate from .noise | 0.6 mV rms | 0.28 | 0.29 | 0.19 | 0.37 | comparator_noise, schematic |
+| four-slot code error (codes 961, 67, 602, 381) | 3 LSB | 2 | 2 | 2 | 3 | slots4, extracted leaves |
+| four-slot code error, ff at 1.08 V and 85 C | 3 LSB | | | | 2 | slots4, extracted leaves |
+| four-slot code error near the ends (codes 1011, 12, 541, 482) | 3 LSB | 2 | 2 | 2 | 3 | slots4_ends, extracted leaves |
+| overrange then zero (+0.85 V, +0.78 mV, -0.85 V, -0.78 mV) | 3 LSB | 0 | 0 | 0 | 0 | overrange, extracted leaves |
+| tag and sequence errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4, extracted leaves |
+| slot memory | 0.78 mV | 0.0002 | 0.0040 | 0.0153 | 0.0004 | memory, extracted leaves |
+| analog power (avdd and vref) | 5 uW | 1.24 | | | | slots4, extracted leaves |
+| comparator noise at 0.2 V, an estimate from .noise | 0.6 mV rms | 0.28 | 0.29 | 0.19 | 0.36 | comparator_noise, extracted comparator |
 | largest DNL, 16 seeds | 0.9 LSB | 0.47 | | | | model_dnl, model |
-| SNDR of the worst antenna, 10.004 kHz at -1 dBFS | 54 dB (56 stretch) | 59.13 | 59.07 | 59.39 | 58.34 | model, model |
-| model against transistors, four-slot codes | 2 LSB | 0 | 1 | 1 | 0 | model, model and extracted array |
-| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 5.24, one seed over | | | | offset, extracted array |
-| first decision, 0.4 mV after the opposite decision | 150 ns | 28.3 | 70.7 | 127.5 | 16.0 | decision, schematic |
+| SNDR of the worst antenna, 10.004 kHz at -1 dBFS | 54 dB (56 stretch) | 59.25 | 59.10 | 59.34 | 58.38 | model, model |
+| model against transistors, four-slot codes | 2 LSB | 1 | 0 | 0 | 0 | model, model and extracted leaves |
+| gain error, C_samp beyond 512 units | 0.3% (0.2 stretch), pending | 0.49 | 0.43 | 0.42 | 0.56 | topplate_cap, extracted leaves |
+| gain and offset error from the end codes (stretch) | 0.3%, 4 LSB | 0.40, 0 | 0.40, 0 | 0.40, 0 | 0.60, 0 | slots4_ends, extracted leaves |
+| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 2.92 | | | | offset, extracted leaves |
+| first decision, 0.4 mV after the opposite decision | 150 ns | 31.5 | 78.0 | 139.3 | 18.3 | decision, extracted comparator and latch |
 | logic bench failures | 0 | 0 of 5625 checks | | | | rtl_bench, model |
 | unknown outputs after reset, 27 release phases | 0 | 0 | | | | rtl_reset, RTL and routed netlist |
 | setup and hold slack, 5% derate | 0 ns | slow 9.61 and 0.38, fast 9.84 and 0.13 | | | | flow, routed sar_ctrl |
 | routing DRC, antenna and unrouted nets | 0 | 0 | | | | flow, routed sar_ctrl |
 
-The drawn array alone (`signoff/cdac.toml`, extracted) passes DRC with no error and LVS with 1024 devices, and its own DNL row reads 0.198 LSB at worst over 16 seeds. The four planted faults are caught: the sampling PMOS driven by track fails slot_memory, bits 6 and 7 exchanged in the array fail LVS of cdac, a comparator input device at a tenth of its width fails dnl (54 to 60 LSB), and the tag taken from ant_en at the output edge fails logic_bench.
+The drawn leaves alone, each in its own configuration of kind analog (extracted block):
 
-The four-slot rows are met with no margin left at tt and fast_hot: the top-plate parasitic (Cp/Ctot 0.54% to 0.67% against its 0.33% budget) puts code 961 about 3 LSB high there. That budget, the array's share of it and the offset stretch row stand in `signoff/pending` with their best figures and attempts, and so does the charge tolerance of the four-slot run (`doc/failures/slots4_step_control.md`). Runs at the crossings of supply, temperature and passives are in `doc/crossings.md`.
+| block | area | DRC, LVS | own row, limit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| cdac | 31,797 um2 | 0 errors, 1022 units match | array_dnl, 0.9 LSB, 16 seeds | 0.20 worst | | | |
+| comparator | 942 um2 | 0 errors, match | systematic offset, 0.39 mV | 0.118 | 0.099 | 0.048 | 0.190 |
+| sample_tg | 98 um2 | 0 errors, LVS open (isolbox) | injection of two gates, 0.3 LSB | 0.118 | 0.038 | 0.051 | 0.223 |
+| cdac_driver | 1,212 um2 | 0 errors, match | bit-8 pull-up tau, 15 ns | 8.21 | 12.11 | 14.05 | 5.08 |
+| sr_latch | 155 um2 | 0 errors, match | input load imbalance, 5% | 0.0001 | 0.0002 | 0.00001 | 0.0001 |
+
+The planted faults are caught: the sampling PMOS driven by track, drawn alike in the gate's schematic and layout, fails slot_memory; half of the comparator's input device M1 with its drain on the tail, in the comparator's layout, fails dnl; bits 6 and 7 exchanged in the array fail LVS of cdac; one half of a latch NMOS gated by the wrong output fails LVS of comparator; and the tag taken from ant_en at the output edge fails logic_bench.
+
+The gain error (0.42% to 0.56% against 0.3%) is still open, after one of the plan's three candidates (the terminating unit out of the array). It leaves the near-end four-slot row at exactly 3 LSB at fast_hot. The pending list also holds the array's share of it, the sampling gate's LVS, which signoff cannot run on the kit's isolbox, and the comparator's floating tail, which stops the overrange run at ff, 1.32 V, -40 C with wcs passives (R4-2). Runs at the crossings of supply, temperature and passives are in `doc/crossings.md`.
 
 ![four slots at tt](doc/slots4_tt.png)
 
@@ -69,11 +83,13 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make slots4` | the main job: the whole converter converting four slots at tt, printing the kept codes and tags |
 | `make test` | the tests of the project's measurement code, the logic testbench in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 
-`.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing), calls `make test` and prints its own wall time. `signoff run` spreads each configuration's benches, corners, seeds and faults over the machine's cores. The two configurations run one after the other, because the array's takes about 15 s (extraction and LVS about a second each), and the converter's takes about 25 minutes on 8 cores. Its longest runs are the model bench (up to 4.5 minutes a corner, a transistor four-slot run included) and slots4 (up to 3 minutes a corner), and its faults rerun model_dnl's 16 seeds and rtl_bench. `make test` prints the time of every bench.
+`.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing), calls `make test` and prints its own wall time. `signoff run` spreads each configuration's benches, corners, seeds and faults over the machine's cores. The configurations run one after the other: each drawn leaf's takes 5 to 15 s, and the converter's about 26 minutes on 8 cores. Its longest runs are the model bench (up to 5.4 minutes a corner, a transistor four-slot run included), slots4 (up to 4.3 minutes a corner), and slots4_ends and overrange (up to 3.2 minutes a corner each), and its faults rerun model_dnl's 16 seeds, slot_memory and rtl_bench. `make test` prints the time of every bench.
 
 | other command | does |
 |---|---|
-| `make layout` | the drawn array's GDS from `layout/cdac.tcl` |
+| `make layout` | the GDS of every drawn leaf from its Magic script `layout/BLOCK.tcl`, and the project's own extraction of the sampling gate |
+| `make layout_plot` | redraws the layout plots of the array and of the other leaves from the built GDS |
+| `make crossings_config` | a probe configuration with the three crossings of supply, temperature and passives as corners, for `signoff sim` |
 | `make slots4_tolerance` | slots4 at TOLERANCE_CORNER (tt) with the default charge tolerance and with 1e-16, timed |
 | `make plots` | draws the datasheet's curves from the folder of the last `make test`, installing matplotlib where it is missing |
 | `make model` | the chip-level model in Verilator, which the model benches run |
@@ -87,12 +103,12 @@ The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Magi
 |---|---|
 | `xschem/` | leaf cells (sample_tg, cdac, cdac_driver, comparator, sr_latch) with symbols, and the generators of the two large schematics |
 | `spice/` | `sar_core.spice` with its estimated wire loads, one section per block, and `ortolan_slot.spice`, the converter with the logic in co-simulation |
-| `layout/` | `cdac.tcl`, the Magic script that draws the DAC unit array, and its make rules |
+| `layout/` | one Magic script a drawn leaf (cdac, comparator, sample_tg, cdac_driver, sr_latch), the flat extraction script of the gate, and their make rules |
 | `rtl/` | `sar_ctrl.sv`, the co-simulation wrapper and its make rules |
 | `model/` | the real-number model of the analog core and the chip-level model around sar_ctrl, their characterization, and the model benches with their SNDR and code-density measurements |
 | `tb/` | the Icarus testbench of sar_ctrl, the logic bench around the model (rtl_bench), the reset test and the activity run of the flow |
 | `flow/` | the stock OpenROAD flow of sar_ctrl: configuration, constraints, the script that runs it and reads its reports |
 | `benches/` | ngspice decks, their Python readers, and the generator of the front-end decks |
-| `signoff/` | the configurations of the converter and of the drawn array, the locked limits and the pending list |
+| `signoff/` | the configuration of the converter, one of kind analog for each drawn leaf, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, and the planted faults under `tests/faults/` |
 | `doc/` | the datasheet, the design review, the runs at the crossings, the notes on design failures under `doc/failures/`, and the plots with `plots.py` and `layout_plot.py`, which draw them |

@@ -2,7 +2,7 @@
 
 ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC IP for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are separated in code. The conversion controller is also the slot sequencer. Its ring counter drives four one-hot antenna enables, each dwell holds one blanking and one kept conversion, and every kept code carries the tag of the antenna that was enabled when it was sampled. Each antenna is therefore sampled at 25 kS/s.
 
-The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side with monotonic switching, with no terminating unit. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.2 uW at 200 kS/s.
+The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side with monotonic switching, with no terminating unit. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.24 uW at 200 kS/s. Every analog leaf is drawn in Magic, and the converter is simulated from their extractions.
 
 ```
  vinp -5k- [sample_tg] -top_p-+- [cdac P] -botp<8:0>- [cdac_driver] <- dp<8:0> -+
@@ -56,25 +56,25 @@ A dwell is two conversions (10 us): the first is blanking and its code is droppe
 
 ## Performance
 
-Each row of the specification and of the project's own design budgets, with its limit and its figure at each corner, as the CI run of `signoff run` printed it (`make test` in a fresh clone, both configurations). "Extracted array" means the drawn cdac extracted by Magic with its wiring capacitance, with every other block on its xschem schematic and estimated wire loads. The model rows are figures of the real-number model, whose parameters come from block simulations of that netlist at the same corner and seed. Rows marked stretch are printed and gate nothing.
+Each row of the specification and of the project's own design budgets, with its limit and its figure at each corner, as the CI run of `signoff run` printed it (`make test` in a fresh clone, every configuration). "Extracted leaves" means every analog leaf drawn and extracted by Magic with its wiring capacitance (the gate by the project's own extraction), with estimated wire loads on the nets between the leaves and the kit's boundary stdcells as schematics. "Extracted block" is a leaf alone in its own configuration. The model rows are figures of the real-number model, whose parameters come from block simulations of that netlist at the same corner and seed. Rows marked stretch are printed and gate nothing.
 
 <!-- rows: written by doc/datasheet_table.py from the CI run; edit that, not this table -->
 Configuration `signoff/ortolan_slot.toml`:
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|---|
-| four_slots_typical | at most 3 LSB | 3 |  |  |  | extracted array (slots4) |
-| four_slots | at most 3 LSB | 3 | 2 | 2 | 3 | extracted array (slots4) |
-| slot_tags | at most 0 codes | 0 | 0 | 0 | 0 | extracted array (slots4) |
-| slot_sequence | at most 0 dwells | 0 | 0 | 0 | 0 | extracted array (slots4) |
-| slot_memory | at most 0.78 mV | 6.378e-05 | 0.003908 | 0.01551 | 2.678e-06 | extracted array (memory) |
-| analog_power | at most 5 uW | 1.192 |  |  |  | extracted array (slots4) |
-| comparator_noise | at most 0.6 mV rms | 0.2843 | 0.2919 | 0.1897 | 0.3722 | schematic (comparator_noise) |
-| dnl | at most 0.9 LSB | 0.1745 to 0.4654 over 16 seeds |  |  |  | model, characterized on the extracted array (model_dnl) |
-| sndr | at least 54 dB | 59.13 | 59.07 | 59.39 | 58.34 | model, characterized on the extracted array (model) |
-| model_agreement | at most 2 LSB | 0 | 1 | 1 | 0 | model, characterized on the extracted array (model) |
-| offset | at most 4 LSB (stretch) | 0.04 to 5.24 over 30 seeds |  |  |  | extracted array (offset) |
-| sndr_stretch | at least 56 dB (stretch) | 59.13 | 59.07 | 59.39 | 58.34 | model, characterized on the extracted array (model) |
+| four_slots_typical | at most 3 LSB | 2 |  |  |  | extracted leaves (slots4) |
+| four_slots | at most 3 LSB | 2 | 2 | 2 | 3 | extracted leaves (slots4) |
+| slot_tags | at most 0 codes | 0 | 0 | 0 | 0 | extracted leaves (slots4) |
+| slot_sequence | at most 0 dwells | 0 | 0 | 0 | 0 | extracted leaves (slots4) |
+| slot_memory | at most 0.78 mV | 0.0002013 | 0.00401 | 0.01534 | 0.0003984 | extracted leaves (memory) |
+| analog_power | at most 5 uW | 1.235 |  |  |  | extracted leaves (slots4) |
+| comparator_noise | at most 0.6 mV rms | 0.2798 | 0.2897 | 0.19 | 0.3641 | extracted leaves (comparator_noise) |
+| dnl | at most 0.9 LSB | 0.1701 to 0.4738 over 16 seeds |  |  |  | model, characterized on the extracted leaves (model_dnl) |
+| sndr | at least 54 dB | 59.25 | 59.1 | 59.34 | 58.38 | model, characterized on the extracted leaves (model) |
+| model_agreement | at most 2 LSB | 1 | 0 | 0 | 0 | model, characterized on the extracted leaves (model) |
+| offset | at most 4 LSB (stretch) | 0.04 to 2.92 over 30 seeds |  |  |  | extracted leaves (offset) |
+| sndr_stretch | at least 56 dB (stretch) | 59.25 | 59.1 | 59.34 | 58.38 | model, characterized on the extracted leaves (model) |
 | logic_bench | at most 0 checks | 0 |  |  |  | logic (rtl_bench) |
 | logic_reset | at most 0 outputs | 0 |  |  |  | logic (rtl_reset) |
 | flow_setup_slow | at least 0 ns | 9.614 |  |  |  | logic (flow) |
@@ -82,36 +82,75 @@ Configuration `signoff/ortolan_slot.toml`:
 | flow_setup_fast | at least 0 ns | 9.842 |  |  |  | logic (flow) |
 | flow_hold_fast | at least 0 ns | 0.1315 |  |  |  | logic (flow) |
 | flow_violations | at most 0 violations | 0 |  |  |  | logic (flow) |
-| decision_time | at most 150 ns | 28.26 | 70.7 | 127.5 | 16 | schematic (decision) |
-| four_slots_low_supply | at most 3 LSB |  |  |  | 3 at fast_hot vdd=1.08 | extracted array (slots4) |
-| budget_settling_tau | at most 109 ns (stretch) | 49.3 | 67.98 | 78.14 | 39.45 | extracted array (tracking_tau) |
-| budget_tracking_flatness | at most 30 ns (stretch) | 10.72 | 19.19 | 28.47 | 5.361 | extracted array (ron_sweep) |
-| budget_topplate_gain | at most 0.33 % (stretch) | 0.6029 | 0.5485 | 0.5356 | 0.6684 | extracted array (topplate_cap) |
-| budget_injection | at most 0.3 LSB (stretch) | 0.1722 | 0.09091 | 0.05712 | 0.2708 | extracted array (injection) |
-| budget_offset_drift | at most 0.39 mV (stretch) | 0.1907 (sigma of 10 samples) |  |  |  | schematic (offset_cm) |
+| decision_time | at most 150 ns | 31.5 | 77.97 | 139.3 | 18.35 | extracted leaves (decision) |
+| four_slots_low_supply | at most 3 LSB |  |  |  | 2 at fast_hot vdd=1.08 | extracted leaves (slots4) |
+| four_slots_ends | at most 3 LSB | 2 | 2 | 2 | 3 | extracted leaves (slots4_ends) |
+| overrange_recovery | at most 3 LSB | 0 | 0 | 0 | 0 | extracted leaves (overrange) |
+| gain_error | at most 0.3 % | 0.4909 | 0.4308 | 0.4181 | 0.5645 | extracted leaves (topplate_cap) |
+| gain_error_stretch | at most 0.2 % (stretch) | 0.4909 | 0.4308 | 0.4181 | 0.5645 | extracted leaves (topplate_cap) |
+| converted_gain_error | at most 0.3 % (stretch) | 0.4004 | 0.4004 | 0.4004 | 0.6006 | extracted leaves (slots4_ends) |
+| converted_offset_error | at most 4 LSB (stretch) | 0 | 0 | 0 | 0 | extracted leaves (slots4_ends) |
+| budget_settling_tau | at most 109 ns (stretch) | 49.25 | 67.9 | 78.05 | 39.03 | extracted leaves (tracking_tau) |
+| budget_tracking_flatness | at most 30 ns (stretch) | 10.7 | 19.15 | 28.41 | 5.351 | extracted leaves (ron_sweep) |
+| budget_injection | at most 0.3 LSB (stretch) | 0.1524 | 0.06806 | 0.03254 | 0.2552 | extracted leaves (injection) |
+| budget_offset_drift | at most 0.39 mV (stretch) | 0.213 (sigma of 10 samples) |  |  |  | extracted leaves (offset_cm) |
 
 Configuration `signoff/cdac.toml`:
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|---|
-| array_dnl | at most 0.9 LSB | 0.0843 to 0.1983 over 16 seeds |  |  |  | extracted array (dac_weights) |
-| budget_array_topplate | at most 11 fF (stretch) | 31.68 | 31.66 |  | 31.66 | extracted array (dac_weights) |
-| budget_array_cross | at most 0.5 fF (stretch) | 0.05685 | 0.05685 |  | 0.05685 | extracted array (dac_weights) |
-| budget_wiring_weight | at most 0.1 LSB (stretch) | 0.07497 | 0.06877 |  | 0.0829 | extracted array (dac_weights) |
+| array_dnl | at most 0.9 LSB | 0.08893 to 0.1998 over 16 seeds |  |  |  | extracted block (dac_weights) |
+| budget_array_topplate | at most 11 fF (stretch) | 32.75 | 32.74 |  | 32.73 | extracted block (dac_weights) |
+| budget_array_cross | at most 0.5 fF (stretch) | 0.05685 | 0.05685 |  | 0.05685 | extracted block (dac_weights) |
+| budget_wiring_weight | at most 0.1 LSB (stretch) | 0.07545 | 0.06921 |  | 0.08343 | extracted block (dac_weights) |
+
+Configuration `signoff/comparator.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| comparator_offset | at most 0.39 mV | 0.1179 | 0.09937 | 0.0481 | 0.1902 | extracted block (comparator_offset) |
+
+Configuration `signoff/sample_tg.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| gate_injection | at most 0.3 LSB | 0.1202 | 0.03926 | 0.05046 | 0.2248 | extracted block (sample_tg_injection) |
+
+Configuration `signoff/cdac_driver.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| pullup_tau | at most 15 ns | 8.215 | 12.11 | 14.05 | 5.077 | extracted block (pullup_tau) |
+
+Configuration `signoff/sr_latch.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| load_imbalance | at most 5 % | 7.53e-05 | 0.0002263 | 5.51e-06 | 7.376e-05 | extracted block (load_imbalance) |
 <!-- end of rows -->
+
+### Gain and offset
+
+| figure | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| gain error, (C_samp - 512 Cu) / 512 Cu | 0.49% | 0.43% | 0.42% | 0.56% | topplate_cap, extracted leaves |
+| gain error from codes 1011 and 12, to within 0.1% | 0.40% | 0.40% | 0.40% | 0.60% | slots4_ends, extracted leaves |
+| offset error from codes 1011 and 12, nominal devices | 0 LSB | 0 LSB | 0 LSB | 0 LSB | slots4_ends, extracted leaves |
+
+The gain error is positive, so codes read farther from mid-scale than ideal, by about 2.8 LSB at the ends at fast_hot. Its 0.3% target is missed and on the pending list (doc/failures/gain_error_over_target.md). There is no trim.
 
 ## Power
 
 | supply | tt | from |
 |---|---|---|
-| avdd (sampling gates, comparator, SR latch, leakage) | 0.53 uW | slots4, extracted array |
-| vref (bottom-plate drivers and the array's charge) | 0.66 uW | slots4, extracted array |
-| analog total, the 5 uW row | 1.19 uW | slots4, extracted array |
+| avdd (sampling gates, comparator, SR latch, leakage) | 0.57 uW | slots4, extracted leaves |
+| vref (bottom-plate drivers and the array's charge) | 0.66 uW | slots4, extracted leaves |
+| analog total, the 5 uW row | 1.24 uW | slots4, extracted leaves |
 | logic (sar_ctrl at 2.4 MHz, routed, typical Liberty) | 10.0 uW | flow, activity of two frames of the routed netlist in Icarus |
 
-The logic figure comes from OpenROAD's power analysis of the routed netlist with the switching of a gate-level run. It is printed and not part of the analog row. The boundary stdcells between the logic and the core took 0.18 uW of dvdd in slots4.
+The logic figure comes from OpenROAD's power analysis of the routed netlist with the switching of a gate-level run. It is printed and not part of the analog row. The boundary stdcells between the logic and the core took 0.19 uW of dvdd in slots4.
 
-The Walden figure of merit, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02, is 8.1 fJ per conversion step at tt for the analog power alone (model SNDR 59.13 dB, ENOB 9.53), and 76 fJ per step with the logic's power added.
+The Walden figure of merit, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02, is 8.2 fJ per conversion step at tt for the analog power alone (model SNDR 59.25 dB, ENOB 9.55), and 75 fJ per step with the logic's power added.
 
 ## Model
 
@@ -128,23 +167,39 @@ Where the SNDR goes: the model bench prints the worst antenna's SNDR with each e
 
 | term switched off | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| none | 59.13 | 59.07 | 59.39 | 58.34 |
-| comparator noise | 60.45 | 60.46 | 59.92 | 60.45 |
-| bit weights and cross couplings | 59.45 | 59.34 | 59.62 | 58.68 |
-| Ron against input | 59.12 | 59.05 | 59.95 | 58.35 |
-| held error | 59.12 | 59.06 | 59.35 | 58.32 |
-| kT/C | 59.10 | 59.05 | 59.39 | 58.36 |
+| none | 59.25 | 59.10 | 59.34 | 58.38 |
+| comparator noise | 60.59 | 60.51 | 59.88 | 60.42 |
+| bit weights and cross couplings | 59.61 | 59.37 | 59.53 | 58.67 |
+| Ron against input | 59.25 | 59.20 | 59.91 | 58.37 |
+| held error | 59.19 | 59.05 | 59.25 | 58.27 |
+| kT/C | 59.22 | 59.16 | 59.37 | 58.44 |
 | every term | 60.94 | 60.94 | 60.94 | 60.95 |
 
-The comparator noise costs 1.3 to 2.1 dB at most corners. At slow_cold, where the noise is lowest, the gate's Ron against input costs 0.56 dB instead (third harmonic -69 dBc). With every term off the model reads the ideal quantizer's 60.96 dB. Terms not in the table (top-plate parasitic, driver settling, comparator offset and delay) move the SNDR by under 0.05 dB.
+The comparator noise costs 1.3 to 2.0 dB at most corners. At slow_cold, where the noise is lowest, the gate's Ron against input costs 0.57 dB instead. With every term off the model reads the ideal quantizer's 60.96 dB. Terms not in the table (top-plate parasitic, driver settling, comparator offset and delay) move the SNDR by under 0.1 dB. Every parameter was characterized on the drawn and extracted leaves.
 
 ## Layout
 
-The drawn cdac is 2 x 512 cap_cmim units of 3.2 um at a 5.1 um pitch, mirrored about a centre column of dummies inside a one-unit ring of dummies, 190 x 170 um (31,797 um2). Top plates join on TopMetal1 over their own side, and bottom plates join per bit on Metal4 and Metal3. The routed sar_ctrl has 249 cells in 4,131 um2 of cell area (a 24,165 um2 die from the stock flow).
+Every analog leaf is drawn in its own Magic script under layout/ and signed off in its own configuration of kind analog. The converter's benches simulate each leaf from its extraction, and only the nets between the leaves keep estimated wire loads until the core is assembled.
+
+| block | area | drawn as | DRC, LVS | own row |
+|---|---|---|---|---|
+| cdac | 31,797 um2 (190 x 170 um) | 2 x 511 switched cap_cmim units of 3.2 um at a 5.1 um pitch, mirrored about a centre column of dummies inside a one-unit ring of dummies, the terminating unit's place a dummy | 0 errors, 1022 units match | array_dnl |
+| comparator | 942 um2 (31 x 30 um) | input pair and both cross-coupled pairs split ABBA with end dummies, integrating capacitors mirrored, clock and tail on the centre line | 0 errors, match | systematic offset at 0.6 V |
+| sample_tg | 98 um2 | main devices with their 0.3-width dummies on the shared out diffusion, NMOS in its isolation box | 0 errors, LVS open (the isolbox, signoff/pending) | injection of two gates |
+| cdac_driver | 1,212 um2 (92 x 13 um) | 18 inverters at the array's 5.1 um pitch, P side mirrored to the N side, vref and avss rails | 0 errors, match | pull-up tau of bit 8 |
+| sr_latch | 155 um2 (18 x 8.6 um) | two mirrored halves, dummy inverter against the output buffer | 0 errors, match | input load imbalance |
+
+The sampling gate's isolation box is drawn as the kit's PCell draws it, but signoff cannot read the isolbox device, and Magic writes none. Its converter netlist is therefore the project's own flat Magic extraction with the schematic's isolbox (layout/sample_tg_pex.tcl and layout/layout.mk), which make checks for the schematic's eleven transistors. The kit's KLayout LVS deck, run by hand, matched the nine MOS devices and found the box.
+
+The routed sar_ctrl has 249 cells in 4,131 um2 of cell area (a 24,165 um2 die from the stock flow).
 
 ![cdac layout](cdac_layout.png)
 
 The drawn array, from build/layout/cdac.gds (`make layout_plot`).
+
+![leaf layouts](leaves_layout.png)
+
+The other drawn leaves at one scale, from their built GDS (`make layout_plot`): comparator and sample_tg above, cdac_driver and sr_latch below.
 
 ## Curves
 
@@ -158,19 +213,20 @@ Spectrum of the worst antenna at the corner with the lowest SNDR, from the CI ru
 
 ![four slots at tt](slots4_tt.png)
 
-The four-slot run at tt from the CI run of slots4 (transistors with the extracted array, logic in co-simulation). Each dwell holds a blanking and a kept conversion, and the enables rotate one cycle after the kept sample.
+The four-slot run at tt from the CI run of slots4 (transistors with every leaf extracted, logic in co-simulation). Each dwell holds a blanking and a kept conversion, and the enables rotate one cycle after the kept sample.
 
 ![Ron of sample_tg](ron_sweep.png)
 
-On-resistance of one sampling gate against input voltage at the four corners, from the CI run of ron_sweep (schematic gate).
+On-resistance of one sampling gate against input voltage at the four corners, from the CI run of ron_sweep (drawn gate, the project's own extraction).
 
 `make plots` draws these from the folder of the last `make test`.
 
 ## What stays open
 
-- The top-plate parasitic is over its design budget: Cp/Ctot is 0.54% to 0.67% against 0.33%, and the array's share Cp,gnd + 2 Cpn is 31.7 fF against 11 fF. The four-slot row is met at 3 LSB at tt and fast_hot, with no margin left.
-- The converter offset under mismatch, a stretch row, reaches 5.24 LSB at one of 30 seeds against 4 LSB. There is no trim.
-- slots4 runs with the simulator's default charge tolerance. With 1e-16 it stops at fast_hot.
+- The gain error is 0.42% to 0.56% against its 0.3% target. The array's extracted top-plate wiring (32.7 fF a side) is most of it, and the drawn gate and comparator add about 6 fF over their schematics. Only one of the plan's three candidates has been tried (the terminating unit out), see doc/failures/gain_error_over_target.md.
+- The overrange run stops at ff, 1.32 V, -40 C with wcs passives, at the c3 edge where the comparator resets while its tail floats. It runs to its end at the four locked corners and at the other two crossings.
+- The sampling gate's LVS is open, because signoff cannot read the kit's isolbox.
+- The converter offset under mismatch, a stretch row, is over 4 LSB at some seeds. There is no trim.
 - The comparator noise is an estimate from .noise at a frozen point of the integration, because ngspice has no periodic noise analysis.
 - The model's characterization takes the driver pull-up with the plates floating rather than while tracking, the comparator delay after the operating point rather than after an opposite decision, and one averaged top-plate parasitic with no voltage dependence.
 - The flow's violations figure counts the router's DRC, antennas and unrouted nets. KLayout DRC and LVS of the routed logic were not run, and OpenSTA sets up no clock-gating check on the OR that makes cmp_clk.

@@ -6,7 +6,7 @@ With top-plate sampling an input k LSB from mid-scale reads k (C_samp - 512 Cu) 
 
 ## Where C_samp sits
 
-`topplate_cap` at 0.6 V on the top plates, comparator in reset, from `signoff sim signoff/ortolan_slot.toml topplate_cap` at each corner. The array and the gate are extracted (the gate from the project's own extraction, see sample_tg_isolbox_signoff.md); the comparator is its schematic.
+`topplate_cap` at 0.6 V on the top plates, comparator in reset, from the CI run with every leaf drawn and extracted (the gate by the project's own extraction, see sample_tg_isolbox_signoff.md).
 
 | part (fF, one side) | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -14,17 +14,19 @@ With top-plate sampling an input k LSB from mid-scale reads k (C_samp - 512 Cu) 
 | terminating unit | none | none | none | none |
 | array wiring | 32.7 | 32.7 | 32.7 | 32.7 |
 | sampling gate | 14.8 | 14.2 | 13.4 | 15.2 |
-| comparator input | 4.8 | 5.0 | 4.6 | 4.9 |
+| comparator input | 7.4 | 7.6 | 7.3 | 7.4 |
 | estimated wires | 2.5 | 2.8 | 2.8 | 2.2 |
-| gain error | 0.46% | 0.40% | 0.39% | 0.53% |
+| gain error | 0.49% | 0.43% | 0.42% | 0.56% |
 
-The extracted array's wiring does not follow the cap corner, while the units do, so the ratio is worst at fast_hot (bcs). The drawn gate holds 3.3 fF more than its schematic: 1.75 fF of wiring and the junction area that Magic gives the dummies on the shared diffusion.
+The extracted array's wiring does not follow the cap corner, while the units do, so the ratio is worst at fast_hot (bcs). The drawn gate holds 3.3 fF more than its schematic (1.75 fF of wiring, and the junction area that Magic gives the dummies on the shared diffusion), and the drawn comparator's input 2.6 fF more (its wiring to inn, avdd, avss and tail).
+
+The two end codes of `slots4_ends` (1011 and 12) give the converted gain error, to within 0.1% by the code step: 0.40% at tt and both slow corners, 0.60% at fast_hot, with no offset error. The row four_slots_ends holds at 2 / 2 / 2 / 3 LSB.
 
 ## Attempt 1: terminating unit out
 
 The array's own parasitic stands in for the terminating unit. Its place in the centroid (column 7, row 16 of each side) stays a dummy, with its MIM tied to avss through a TopMetal1 pad and a TopVia1 on a Metal5 landing in the centroid channel, and the strap of column 7 parts round it and reaches the top row through column 6. The side keeps its 16 x 32 common-centroid plan with 511 active units. LVS matches 1022 units, DRC is clean and array_dnl is unchanged (0.08 to 0.20 LSB over 16 seeds at tt).
 
-With the schematic gate and comparator the gain error fell by the expected 0.195%, to 0.35% (slow_cold) to 0.49% (fast_hot). The drawn gate then took it to the figures above.
+With the schematic gate and comparator the gain error fell by the expected 0.195%, to 0.35% (slow_cold) to 0.49% (fast_hot) (`signoff sim ... topplate_cap` at each corner). The drawn gate and comparator then took it to the figures above.
 
 ## Analysis of the array's part
 
@@ -42,7 +44,7 @@ The dummies are not the cause. Magic's extraction takes the MIM as a hole in the
 
 ## Not yet tried
 
-- Less capacitance at the sampling instant. The comparator input could join the top plate through a small switch after sampling, which would save at most its 4.8 fF (0.06%) less the switch's own junction. The gate's out diffusion could be drawn smaller. Both change blocks that have just been drawn.
+- Less capacitance at the sampling instant. The comparator input could join the top plate through a small switch after sampling, which would save at most its 7.4 fF (0.1% at fast_hot) less the switch's own junction. The gate's out diffusion could be drawn smaller. Both change blocks that have just been drawn.
 - Up to 0.4 unit taken into the upper bits, which the plan caps by its DNL cost.
 
 The row gain_error stays on the pending list with these figures.
