@@ -8,7 +8,7 @@ The locked corners pair slow devices with the low supply and wcs passives, and f
 | slow against bcs | ss | 1.08 V | 85 C | bcs |
 | fast against wcs | ff | 1.32 V | -40 C | wcs |
 
-Every run used `signoff sim` on a probe configuration that adds these corners to the converter's configuration. No block stopped working and no row or budget was missed at a crossing. The fast corner at the low supply stays in CI as the row four_slots_low_supply.
+Every run used `signoff sim` on a probe configuration that adds these corners to the converter's configuration (`make crossings_config`). Up to the drawn array no block stopped working and no row or budget was missed at a crossing. With every leaf drawn, the overrange run stops at fast against wcs (last section). The fast corner at the low supply stays in CI as the row four_slots_low_supply.
 
 ## Sampling gate
 
