@@ -32,3 +32,7 @@ With the kept comparator (thick-oxide tail) the tight tolerance stops at fast_ho
 ## Result
 
 slots4 keeps the default tolerance in CI, because the tight one does not finish at fast_hot with the kept comparator. Wherever both tolerances ran, they read the same four codes, including fast_hot with the default tolerance against the first-cut comparator with the tight one, so we have no case where the default tolerance moved a kept code. The entry slots4_step_control stays in signoff/pending with this result until the tail node runs at the tight tolerance.
+
+## Without the terminating unit
+
+With the terminating unit out of the array (comparator and gate still on their schematics), `signoff sim` of a copy of slots4 with `.option chgtol=1e-16` at fast_hot ran to its end and read 963, 65, 603, 380, the codes of the default tolerance at 1.2 V and at 1.08 V. The stop at the tail no longer appears there, so the item left the pending list. The floating tail itself stays open as comparator_tail_reset. The tight tolerance was not run again with every leaf drawn, and CI keeps the default tolerance.
