@@ -11,6 +11,7 @@ TAIL_MATCH = 0.005       # held tail within 5 mV of the transient's, so the pair
 SATURATION = 0.2         # largest output conductance over gm of a device in saturation
 POINT_NAMES = ("tint", "vtail_tran", "vtail_op", "gmp", "gmn", "gdsp", "gdsn")
 
+
 class NoiseError(Exception):
     pass
 

@@ -62,7 +62,7 @@ The drawn leaves alone, each in its own configuration of kind analog (extracted 
 |---|---|---|---|---|---|---|---|
 | cdac | 31,797 um2 | 0 errors, 1022 units match | array_dnl, 0.9 LSB, 16 seeds | 0.20 worst | | | |
 | comparator | 942 um2 | 0 errors, match | systematic offset, 0.39 mV | 0.118 | 0.099 | 0.048 | 0.190 |
-| sample_tg | 98 um2 | 0 errors, LVS open (isolbox) | injection of two gates, 0.3 LSB | 0.118 | 0.038 | 0.051 | 0.223 |
+| sample_tg | 98 um2 | 0 errors, LVS open (isolbox) | injection of two gates, 0.3 LSB | 0.120 | 0.039 | 0.050 | 0.225 |
 | cdac_driver | 1,212 um2 | 0 errors, match | bit-8 pull-up tau, 15 ns | 8.21 | 12.11 | 14.05 | 5.08 |
 | sr_latch | 155 um2 | 0 errors, match | input load imbalance, 5% | 0.0001 | 0.0002 | 0.00001 | 0.0001 |
 
