@@ -10,6 +10,7 @@ all: netlists cosim layout model
 
 include rtl/cosim.mk
 include layout/layout.mk
+include layout/kpex.mk
 include model/model.mk
 include flow/flow.mk
 
@@ -84,3 +85,11 @@ $(BUILD)/crossings/ortolan_slot.toml: signoff/ortolan_slot.toml signoff/ortolan_
 	} > $(BUILD)/crossings/ortolan_slot.limits.toml
 	sed 's#^include = "signoff/ortolan_slot.limits.toml"#include = "$(BUILD)/crossings/ortolan_slot.limits.toml"#' signoff/ortolan_slot.toml > $@
 	@grep -q '^include = "$(BUILD)/crossings/' $@
+
+# CONVERGENCE UNDER PERTURBATION
+# slots4_ends and overrange at fast_hot and the three crossings, each as CI runs it, at
+# reltol 2e-4 and 5e-5, and with the clock's start 5 ps later: 32 runs, two benches at a time
+# on four cores each. The table lands in build/perturbation/table.md.
+.PHONY: perturbation
+perturbation: all crossings_config
+	python3 benches/perturbation.py build/perturbation

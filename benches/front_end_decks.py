@@ -185,6 +185,11 @@ for side in "pn":
         c = c.replace(f"logic_d{side}{i} dvdd", "logic_low dvdd")
 deck += c
 deck += """
+* JOIN GATES HELD OPEN
+* track_d of the late block stays high, so the late node never joins and the plates keep
+* what the sampling gates left.
+vdelayed xcore.xlate.track_d 0 {vdd}
+
 * SLOT INPUT
 .param code=961
 vsourcep sourcep 0 {0.6 + (code - 511.5) * 1.5625m / 2}

@@ -19,9 +19,15 @@ ctp inp 0 6.3p
 ctn inn 0 6.3p
 
 * DEVICE UNDER TEST
-xdut inp inn clk outp outn avdd 0 comparator
+* The comparator sits on the late nodes, joined to the plates as from decision 9 on, so its
+* kickback passes the join gates as in the converter. The late block comes last, which keeps
+* the comparator's mismatch draw at each seed.
+xdut late_p late_n clk outp outn avdd 0 comparator
 xsr outp outn q avdd 0 sr_latch
 xrd qn q dvdd 0 sg13g2_inv_1
+xlate joined inp inn late_p late_n bottom bottom bottom bottom bottom bottom bottom bottom avdd 0 late_join
+vjoined joined 0 0
+vbottom bottom 0 {vref}
 
 .control
 set num_threads=1

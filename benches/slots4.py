@@ -11,6 +11,7 @@ from waveforms import WaveformError, average, column, crossings, figure, read_wr
 CODES = (961, 67, 602, 381)  # kept code expected of antenna 0 to 3, at code centres
 ANTENNAS = len(CODES)
 MISSING_CODE_ERROR = 1024  # a kept code that never came counts as a full-scale miss
+READ_BEFORE_STROBE = 10e-9  # plates are read this long before decisions 9 and 0
 
 
 def bits(table, stem, width, when, level):
@@ -25,6 +26,18 @@ def enabled(table, when, level):
     """Index of the one enabled antenna at a time, or None where the enables are not one-hot."""
     word = bits(table, "ant", ANTENNAS, when, level)
     return word.bit_length() - 1 if word and not word & (word - 1) else None
+
+
+def plates(table, sample, period):
+    """Differential top-plate voltage just before decision 9 (the sampled differential) and
+    just before decision 0 (the last residue), or None where the table holds no plates."""
+    if "top_p" not in table or "top_n" not in table:
+        return None, None
+    time = table["time"]
+    differential = table["top_p"] - table["top_n"]
+    sampled = value_at(time, differential, sample + period / 2 - READ_BEFORE_STROBE)
+    residue = value_at(time, differential, sample + 9.5 * period - READ_BEFORE_STROBE)
+    return sampled, residue
 
 
 def analyse(table, vdd, vref, codes=CODES):
@@ -54,7 +67,8 @@ def analyse(table, vdd, vref, codes=CODES):
         sample = before[-1]
         read = rise + period / 2
         antenna = enabled(table, sample, level)
-        kept.append({"sample": sample, "antenna": antenna,
+        sampled, residue = plates(table, sample, period)
+        kept.append({"sample": sample, "antenna": antenna, "sampled": sampled, "residue": residue,
                      "code": bits(table, "code", 10, read, level), "tag": bits(table, "tag", 2, read, level)})
 
     errors, tag_errors, per_antenna = [], 0, {}
@@ -158,7 +172,10 @@ def main(argv):
             figure("offset_error_lsb", offset)
             figure("offset_error_abs_lsb", abs(offset))
         for entry in result["kept"]:
-            print(f"kept: sample {entry['sample'] * 1e6:.3f} us antenna {entry['antenna']} code {entry['code']} tag {entry['tag']}")
+            line = f"kept: sample {entry['sample'] * 1e6:.3f} us antenna {entry['antenna']} code {entry['code']} tag {entry['tag']}"
+            if entry["sampled"] is not None:
+                line += f" sampled {entry['sampled'] * 1e3:.4f} mV residue {entry['residue'] * 1e3:.4f} mV"
+            print(line)
     except (KeyError, ValueError, WaveformError) as error:
         print(f"slots4: {error}", file=sys.stderr)
         return 1

@@ -53,19 +53,20 @@ def injection(values):
 
 
 def topplate(values):
-    """The larger top-plate parasitic over both sides and both levels, and its ratio to 512 units,
-    which is the gain error."""
+    """The gain error of the worse side and level: C_samp, charged to the input at the sampling
+    instant, against the full-scale weight scaled to 512 units. The magnitude is the figure, and
+    the signed value of that worst case is printed beside it."""
     worst = None
     for level in (600, 200):
-        ctot = need(values, f"ctot_{level}_ff")[0]
         for side in ("p", "n"):
-            cp = need(values, f"cp_{side}_{level}_ff")[0]
-            if worst is None or cp > worst[0]:
-                worst = (cp, ctot)
-    cp, ctot = worst
-    if ctot <= 0:
-        raise FigureError("the array capacitance is not positive")
-    return {"cp_ff": cp, "gain_error_pct": 100 * cp / ctot}
+            c_samp, full_scale = need(values, f"c_samp_{side}_{level}_ff", f"full_scale_{side}_{level}_ff")
+            if full_scale <= 0 or c_samp <= 0:
+                raise FigureError(f"a capacitance of side {side} at {level} mV is not positive")
+            gain = 100 * (c_samp / (full_scale * 512 / 511) - 1)
+            if worst is None or abs(gain) > abs(worst[0]):
+                worst = (gain, c_samp)
+    gain, c_samp = worst
+    return {"c_samp_ff": c_samp, "gain_error_pct": abs(gain), "gain_error_signed_pct": gain}
 
 
 READERS = {"decision": decision, "injection": injection, "topplate_cap": topplate}

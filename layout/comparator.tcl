@@ -47,12 +47,12 @@ proc port_label {name layer x1 y1 x2 y2} {
 # units can be placed by it. Source and drain vias are drawn here, below the device.
 array set device_cell {}
 array set device_offset {}
-proc device {type w l} {
+proc device {type w l {options {}}} {
     global device_cell device_offset
-    set key "$type $w $l"
+    set key "$type $w $l $options"
     if {![info exists device_cell($key)]} {
         set name [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 doports 0 \
-            viasrc 0 viadrn 0 botc 0]
+            viasrc 0 viadrn 0 botc 0 {*}$options]
         load $name
         box values -100um -100um 100um 100um
         select clear
@@ -138,7 +138,8 @@ load comparator -silent
 edit
 
 # ROW GEOMETRY
-# Rows from the bottom: reset NMOS, latch NMOS, latch PMOS, input PMOS, tail.
+# Rows from the bottom: reset NMOS, latch NMOS, latch PMOS, input PMOS, tail keeper,
+# tail switch with the clock buffer.
 # Each channel between rows lists its tracks from the bottom up. The two nets of
 # a pair run side by side between tracks of one supply, so both see the same
 # neighbours; a track written a/b is cut at the centre line.
@@ -147,15 +148,17 @@ set rows {
     nlatch 2.0  0.7
     platch 0.75 0.5
     input  1.1  0.6
+    keeper 0.3  30
     tail   1.0  0.8
 }
 set channels {
     {outn/outp ip/in avss}
-    {clk avss outp outn avss}
+    {clk_int avss outp outn avss}
     {avss outp outn avdd ip in avdd}
     {avdd outp outn avdd ip in avdd tail}
-    {avdd inp inn avdd}
-    {clk avdd}
+    {avdd inp inn avdd tail}
+    {avss avdd clkb clk_int}
+    {clk_int/clk clkb}
 }
 set y 0.0
 set channel 0
@@ -237,11 +240,34 @@ foreach name {DP1 DP2} { tied_dummy platch 0.75 0.5 $platch($name) }
 # gate would leave a real device in the netlist for LVS.
 foreach name {DI1 DI2} { tied_dummy input 1.1 0.6 $input($name) }
 
-# Tail row: MT's drain on the centre line, MK to its right, clear of the thick oxide
+# Keeper row: MK across the whole cell, drain on the left. Its gate via covers 3% of
+# the gate at the source end, so the tail riser crosses bare Metal1. MK has no tap:
+# its well joins the tail row's, whose ties lie within 20 um of every part of it (LU.a).
+lassign [device sg13_hv_pmos 0.3 30 {viagate -3}] cell offset
+box values 0 0 0 0
+getcell $cell child 0 0 parent 0um [expr {$row_y(keeper) - $offset}]um
+identify MK
+set mk_drain [expr {-15 - 0.19}]
+set mk_source [expr {15 + 0.19}]
+set mk_gate 14.38             ;# centre of the gate via
+foreach sd [list $mk_drain $mk_source] {
+    rect m1 [expr {$sd - 0.15}] [expr {$via_y(keeper) - 0.15}] [expr {$sd + 0.15}] $row_y(keeper)
+}
+
+# Tail row: MT's drain on the centre line. The clock buffer is placed to its right at
+# the row's pitch for l = 0.5, PMOS in MT's well clear of the thick oxide, then NMOS.
 set y $row_y(tail)
 lassign [unit MT sg13_hv_pmos 1.0 0.8 -0.59 $y -1 $via_y(tail)] mt_drain mt_source mt_tap
-lassign [unit MK sg13_lv_pmos 0.3 0.13 1.2 $y 1 $via_y(tail)] mk_drain mk_source mk_tap
-rect m1 [expr {$mt_drain - 0.15}] [expr {$via_y(tail) - 0.15}] [expr {$mk_drain + 0.15}] [expr {$via_y(tail) + 0.15}]
+set buffer_nets {
+    MB1P sg13_lv_pmos 1.7  clkb    avdd clk
+    MB2P sg13_lv_pmos 3.96 clk_int avdd clkb
+    MB1N sg13_lv_nmos 6.63 clkb    avss clk
+    MB2N sg13_lv_nmos 8.89 clk_int avss clkb
+}
+foreach {name type x drain_net source_net gate_net} $buffer_nets {
+    set buffer($name) [unit $name $type 0.3 0.5 $x $y 1 $via_y(tail)]
+}
+set clkb_trunk 5.8            ;# between the PMOS well and MB1N
 
 # WELLS
 proc well {x1 y1 x2 y2} { rect nwell $x1 $y1 $x2 $y2 }
@@ -259,7 +285,9 @@ lassign [unit_span $input(DI1) 0.6 $well_margin] x1
 lassign [unit_span $input(DI2) 0.6 $well_margin] x2 x3
 well [expr {min($x1, $x2)}] [expr {$row_y(input) - 0.55 - $well_margin}] [expr {max($x1, $x3)}] [expr {$row_y(input) + 0.55 + $well_margin}]
 well [expr {$mt_tap - 0.18 - 0.62}] [expr {$row_y(tail) - 0.5 - 0.62}] \
-    [expr {$mk_tap + 0.18 + $well_margin}] [expr {$row_y(tail) + 0.5 + 0.62}]
+    [expr {[lindex $buffer(MB2P) 2] + 0.18 + $well_margin}] [expr {$row_y(tail) + 0.5 + 0.62}]
+well [expr {$mt_tap - 0.18 - 0.62}] $row_y(keeper) \
+    [expr {[lindex $buffer(MB2P) 2] + 0.18 + $well_margin}] $row_y(tail)
 
 # SOURCE, DRAIN AND GATE STRAPS
 # Every strap is listed with its net and track, so that tracks and trunks can be
@@ -299,7 +327,7 @@ proc gates {net row spec} {
 foreach {name drain_net} {M7 ip M9 outn M10 outp M8 in} {
     connect $drain_net [lindex $reset($name) 1] reset
     connect avss [lindex $reset($name) 2] reset
-    gates clk reset $reset($name)
+    gates clk_int reset $reset($name)
 }
 foreach {name drain_net gate_net} {M5a outn outp M5b outn outp M6a outp outn M6b outp outn} {
     connect $drain_net [lindex $nlatch($name) 1] nlatch
@@ -322,23 +350,34 @@ foreach {row names net} {reset {DR1 DR2} avss nlatch {DN1 DN2} avss platch {DP1 
         connect $net [lindex $units($name) 2] $row
     }
 }
+connect tail $mk_drain keeper
+connect avdd $mk_source keeper
+gate avss $mk_gate $gate_y(keeper) keeper
 connect avdd $mt_source tail
-connect avdd $mk_source tail
-gate clk -0.59 [expr {$row_y(tail) + 0.5 + $gate_rise}] tail
-gate avdd 1.2 [expr {$row_y(tail) + 0.15 + $gate_rise}] tail
+gate clk_int -0.59 [expr {$row_y(tail) + 0.5 + $gate_rise}] tail
+foreach {name type x drain_net source_net gate_net} $buffer_nets {
+    lassign $buffer($name) drain source
+    connect $drain_net $drain tail
+    connect $source_net $source tail
+    gate $gate_net $x [expr {$row_y(tail) + 0.15 + $gate_rise}] tail
+}
 
 # TAIL ON THE CENTRE LINE
-# A Metal2 trunk from the merged centre tap of the input row up to MT's drain
+# A Metal2 trunk from the merged centre tap of the input row up to MT's drain, with
+# MK's drain joined on the tail track under the keeper
 set input_tap_x 0.0
 via1 $input_tap_x $via_y(input)
 via1 $mt_drain $via_y(tail)
 rect m2 -0.1 [expr {$via_y(input) - 0.15}] 0.1 [expr {$via_y(tail) + 0.15}]
+set tail_track [track_of tail $below(keeper) above]
+square via2 0.0 $track_y($tail_track) $via_half
+lappend connections tail 0.0 $tail_track
 
 # TRACKS AND TRUNKS
 # Supply tracks span both trunks. Both tracks of a pair span the same width about
 # the centre line, so that each crosses the same straps and trunks as its mirror.
 set ground_x [expr {$cap_x + $cap_half + 0.5}]
-set trunks [list clk {0.0} outn [expr {-$out_trunk}] outp $out_trunk \
+set trunks [list clk_int {0.0} clkb $clkb_trunk outn [expr {-$out_trunk}] outp $out_trunk \
     avdd [list [expr {-$vdd_trunk}] $vdd_trunk] ip [expr {-$int_trunk}] in $int_trunk \
     avss [list [expr {-$ground_x}] $ground_x]]
 
@@ -416,7 +455,7 @@ proc track_label {name key end} {
 }
 track_label inp [track_of inp $above(input) below] low
 track_label inn [track_of inn $above(input) below] high
-trunk_label clk 0.0
+track_label clk [track_of clk $above(tail) below] high
 trunk_label outp $out_trunk
 trunk_label outn -$out_trunk
 trunk_label avdd -$vdd_trunk

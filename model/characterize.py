@@ -171,11 +171,12 @@ def draw_blocks(*blocks):
     """Blocks that take their mismatch draw only, all ports on ground.
 
     ngspice draws a sample's random values in the order of the instance lines, so every deck
-    places its blocks in the order of sar_core (gates, array, drivers, comparator, latch). A
+    places its blocks in the order of sar_core (gates, array, drivers, comparator, latch, late
+    block). A
     block that precedes the one under test without being simulated is tied to ground here, and
     each block then carries the same draw as in the converter at that seed.
     """
-    ports = {"sample_tg": 5, "cdac": 21, "cdac_driver": 38}
+    ports = {"sample_tg": 5, "cdac": 21, "cdac_driver": 38, "comparator": 7, "sr_latch": 5}
     lines = []
     for instance, cell in blocks:
         lines.append(f"{instance} {' '.join(['0'] * ports[cell])} {cell}")
@@ -305,6 +306,10 @@ vlogic_track logic_track 0 pwl(0 {{vdd}} {edge:.1f}n {{vdd}} {edge + 0.2:.1f}n 0
 xbuffer_track track logic_track dvdd dvdd 0 sg13g2_nand2b_2
 xbuffer_clock cmp_clk dvdd dvdd dvdd 0 sg13g2_nand2b_2
 
+* track_d of the late block is held high, so its join gates stay open and the plates keep what
+* the sampling gates left. The model adds the join itself.
+vdelayed xcore.xlate.track_d 0 {{vdd}}
+
 .save v(xcore.top_p) v(xcore.top_n)
 .control
 set num_threads=1
@@ -377,7 +382,72 @@ echo "# port farads" > couplings.txt
 .endc"""
 
 
-def core_deck():
+LATE_BITS = (8, 7, 6, 5)
+
+
+def late_deck():
+    """The late block alone with its join gates closed: each top plate carries AC in turn, and
+    the current into each bottom-plate source is that bit's late weight, taken through the gates."""
+    bottoms = [f"{side}{bit}" for side in "pn" for bit in LATE_BITS]
+    sources = ["vtp", "vtn"] + [f"vb{name}" for name in bottoms]
+    runs = []
+    for side, on, off in (("p", "vtp", "vtn"), ("n", "vtn", "vtp")):
+        runs.append(f"""alter @{on}[acmag] = 1
+alter @{off}[acmag] = 0
+ac lin 1 1meg 1meg
+let scale = 1 / (2 * pi * 1meg)
+foreach source {' '.join(sources)}
+  let farads = abs(imag(i($source))) * scale
+  echo "{side} $source $&farads" >> late_couplings.txt
+end
+""")
+    return f"""
+{draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"), ("xarray_draw", "cdac"),
+             ("xdriver_draw", "cdac_driver"), ("xcomparator_draw", "comparator"), ("xlatch_draw", "sr_latch"))}
+
+* LATE BLOCK UNDER TEST, JOIN GATES CLOSED
+xlate low top_p top_n late_p late_n {' '.join("b" + name for name in bottoms)} avdd 0 late_join
+
+* EVERY PORT HELD BY ITS OWN SOURCE
+vsupply avdd 0 {{vdd}}
+vlow low 0 0
+vtp top_p 0 dc 0.6 ac 1
+vtn top_n 0 dc 0.6 ac 0
+{chr(10).join(f"vb{name} b{name} 0 dc {{vref}} ac 0" for name in bottoms)}
+
+.control
+set num_threads=1
+echo "# port farads" > late_couplings.txt
+{''.join(runs)}quit
+.endc"""
+
+
+def read_late_couplings(path):
+    """{(side, source): farads} of the late deck, every side and source present."""
+    sources = ["vtp", "vtn"] + [f"vb{side}{bit}" for side in "pn" for bit in LATE_BITS]
+    couplings = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise CharacterizeError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            value = float(words[2]) if len(words) == 3 else float("nan")
+        except ValueError:
+            value = float("nan")
+        if words[0] not in ("p", "n") or words[1] not in sources or not value >= 0:
+            raise CharacterizeError(f"unexpected line in {path}: {line!r}")
+        couplings[(words[0], words[1])] = value
+    missing = [f"{side} {source}" for side in "pn" for source in sources if (side, source) not in couplings]
+    if missing:
+        raise CharacterizeError(f"{path} lacks {', '.join(missing)}")
+    return couplings
+
+
+def core_deck(vdd):
     runs = []
     for level in CORE_LEVELS:
         tag = f"{round(level * 1000)}"
@@ -386,10 +456,15 @@ def core_deck():
 alter vcore_n dc = {level}
 alter @{on}[acmag] = 1
 alter @{off}[acmag] = 0
+alter vdelayed dc = 0
 ac lin 1 10k 10k
 let total_{side}_{tag} = -imag(i({on})) / (2 * pi * 10k)
 let coupling_{side}_{tag} = imag(i({off})) / (2 * pi * 10k)
 print total_{side}_{tag} coupling_{side}_{tag}
+alter vdelayed dc = {vdd}
+ac lin 1 10k 10k
+let sampled_{side}_{tag} = -imag(i({on})) / (2 * pi * 10k)
+print sampled_{side}_{tag}
 """)
     return f"""
 {core_line()}
@@ -405,9 +480,12 @@ vlow low 0 0
 
 * One plate carries AC at a time, the other is held, so each run gives a whole plate's
 * capacitance and its coupling to the other plate. Only the imaginary part is read, because
-* the off gates leak at the hot corners.
+* the off gates leak at the hot corners. track_d of the late block is forced high for the
+* sampled runs, which opens the join gates as at the sampling instant, and low for the
+* joined runs, as track itself leaves it.
 vcore_p xcore.top_p 0 dc 0.6 ac 1
 vcore_n xcore.top_n 0 dc 0.6 ac 0
+vdelayed xcore.xlate.track_d 0 dc 0
 
 .control
 set num_threads=1
@@ -415,30 +493,41 @@ set num_threads=1
 .endc"""
 
 
-def capacitances(couplings, core):
-    """Weights and cross couplings from the array alone, cpn and cfixed from sar_core.
+def capacitances(couplings, late, core):
+    """Weights and cross couplings from the array and the late block alone, cpn, cfixed and the
+    late node's capacitance from sar_core.
 
-    cpn is taken in sar_core because the comparator in reset couples the plates beyond the
-    array. cfixed is the mean over the two levels of what remains of each plate's whole
-    capacitance once the switched and coupled parts are taken off.
+    A bit's weight is its main weight plus its late weight, which joins the top plate after the
+    sampling instant. cpn is taken in sar_core because the comparator in reset couples the
+    plates beyond the array. cfixed is the mean over the two levels of what remains of each
+    joined plate's whole capacitance once the switched and coupled parts are taken off, and
+    c_late what the plate gains when the late node joins it.
     """
     weight = {side: [couplings[(side, f"vb{side}{bit}")] for bit in range(BITS - 1, -1, -1)] for side in "pn"}
     cross = {side: [couplings[(side, f"vb{other}{bit}")] for bit in range(BITS - 1, -1, -1)]
              for side, other in (("p", "n"), ("n", "p"))}
+    for side, other in (("p", "n"), ("n", "p")):
+        for bit in LATE_BITS:
+            weight[side][BITS - 1 - bit] += late[(side, f"vb{side}{bit}")]
+            cross[side][BITS - 1 - bit] += late[(side, f"vb{other}{bit}")]
     tags = [f"{round(level * 1000)}" for level in CORE_LEVELS]
     try:
         cpn = float(np.mean([core[f"coupling_{side}_{tag}"] for side in "pn" for tag in tags]))
         total = {side: float(np.mean([core[f"total_{side}_{tag}"] for tag in tags])) for side in "pn"}
+        sampled = {side: float(np.mean([core[f"sampled_{side}_{tag}"] for tag in tags])) for side in "pn"}
     except KeyError as missing:
         raise CharacterizeError(f"the core capacitance run lacks {missing}") from None
     for side in "pn":
         if not all(value > 0 for value in weight[side]):
             raise CharacterizeError(f"a {side} bit has no capacitance to its top plate")
     cfixed = {side: total[side] - sum(weight[side]) - sum(cross[side]) - cpn for side in "pn"}
+    c_late = {side: total[side] - sampled[side] for side in "pn"}
     for side in "pn":
         if not cfixed[side] > 0:
             raise CharacterizeError(f"cfixed of {side} is {cfixed[side]:.4g} F, not positive")
-    return weight, cross, cpn, cfixed, total
+        if not 0 < c_late[side] < cfixed[side]:
+            raise CharacterizeError(f"c_late of {side} is {c_late[side]:.4g} F, outside 0 to cfixed")
+    return weight, cross, cpn, cfixed, total, c_late
 
 
 # DAC SETTLING
@@ -542,9 +631,16 @@ def comparator_front(ctop, clock_source, plate_sources, plate_resistor="100k"):
 {draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"), ("xarray_draw", "cdac"),
              ("xdriver_draw", "cdac_driver"))}
 
-* COMPARATOR AND LATCH, WIRES AS IN SAR_CORE
-xcomparator top_p top_n cmp_clk outp outn avdd 0 comparator
+* COMPARATOR, LATCH AND LATE BLOCK, WIRES AS IN SAR_CORE
+* The join gates stay closed, so the comparator sees the plates through them as it does from
+* decision 9 on.
+xcomparator late_p late_n cmp_clk outp outn avdd 0 comparator
 xlatch outp outn cmp avdd 0 sr_latch
+xlate joined top_p top_n late_p late_n bottom bottom bottom bottom bottom bottom bottom bottom avdd 0 late_join
+vjoined joined 0 0
+vbottom bottom 0 {{vref}}
+xwire_comparator_p late_p 0 cparasitic c=1.5f
+xwire_comparator_n late_n 0 cparasitic c=1.5f
 xwire_cmp_clk cmp_clk 0 cparasitic c=5f
 xwire_outp outp 0 cparasitic c=1f
 xwire_outn outn 0 cparasitic c=1f
@@ -555,7 +651,7 @@ vanalog avdd 0 {{vdd}}
 vdigital dvdd 0 {{vdd}}
 
 * TOP PLATES
-* Each plate carries the whole top-plate capacitance of sar_core at this corner, its wire
+* Each plate carries the capacitance that sar_core samples at this corner, its wires
 * included. The resistor sets the plate in the operating point and leaves it floating
 * through a decision.
 {plate_sources}
@@ -940,13 +1036,18 @@ def characterize(setting, params_path):
     # CAPACITANCES
     run_deck(setting, "array", "characterize array: capacitance matrix of the extracted array", array_deck())
     couplings = dac_weights.read_couplings(os.path.join(setting.folder, "couplings.txt"))
+    run_deck(setting, "late", "characterize late: late weights through the join gates", late_deck())
+    late = read_late_couplings(os.path.join(setting.folder, "late_couplings.txt"))
     log = run_deck(setting, "core_cap", "characterize core_cap: whole top-plate capacitance of sar_core holding",
-                   core_deck())
+                   core_deck(setting.vdd))
     names = [f"{kind}_{side}_{round(level * 1000)}" for level in CORE_LEVELS for side in "pn"
-             for kind in ("total", "coupling")]
+             for kind in ("total", "coupling", "sampled")]
     core = dict(zip(names, printed(log, *names)))
-    weight, cross, cpn, cfixed, total = capacitances(couplings, core)
-    ctop = {side: total[side] for side in "pn"}
+    weight, cross, cpn, cfixed, total, c_late = capacitances(couplings, late, core)
+
+    # The comparator decks hold the late block and the comparator themselves, so their plates
+    # carry what sar_core samples.
+    ctop = {side: total[side] - c_late[side] for side in "pn"}
 
     # GATES
     run_deck(setting, "ron", "characterize ron: on-resistance of both sampling gates", ron_deck())
@@ -986,6 +1087,7 @@ def characterize(setting, params_path):
         "ron_p_ohm": ron_p, "ron_n_ohm": ron_n, "held_p_v": held_p, "held_n_v": held_n,
         "weight_p_f": weight["p"], "weight_n_f": weight["n"], "cross_p_f": cross["p"], "cross_n_f": cross["n"],
         "cfixed_p_f": cfixed["p"], "cfixed_n_f": cfixed["n"], "cpn_f": cpn,
+        "c_late_p_f": c_late["p"], "c_late_n_f": c_late["n"],
         "dac_tau_down_s": tau_down, "dac_tau_up_s": tau_up,
         "offset_cm_v": OFFSET_CM, "offset_v": offsets, "noise_v": noise,
         "cmp_delay_s": delay, "cmp_regen_s": regen,
@@ -1003,6 +1105,8 @@ def characterize(setting, params_path):
     figures["cfixed_p_ff"] = cfixed["p"] * 1e15
     figures["cfixed_n_ff"] = cfixed["n"] * 1e15
     figures["cpn_ff"] = cpn * 1e15
+    figures["c_late_p_ff"] = c_late["p"] * 1e15
+    figures["late_weight_p8_ff"] = late[("p", "vbp8")] * 1e15
     figures["dac_tau_down_ns"] = tau_down * 1e9
     figures["dac_tau_up_ns"] = tau_up * 1e9
     for cm, offset in zip(OFFSET_CM, offsets):

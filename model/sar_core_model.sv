@@ -27,6 +27,7 @@ module sar_core_model (
   real   gate[4][GATE_POINTS];              // Ron and held error of each side against input
   real   weight_p[BITS], weight_n[BITS], cross_p[BITS], cross_n[BITS];
   real   cfixed_p, cfixed_n, cpn;
+  real   c_late_p, c_late_n;               // late node of each side, joined after the sampling instant
   real   tau_down, tau_up;
   real   offset_cm[CM_POINTS], offset_v[CM_POINTS];
   real   noise_v, cmp_delay, cmp_regen;
@@ -37,7 +38,8 @@ module sar_core_model (
   bit ideal_settling, ideal_offset, ideal_noise, ideal_delay;
 
   // STATE
-  real c_side_p, c_side_n, c_det;        // node capacitances of the two top plates
+  real c_side_p, c_side_n, c_det;        // node capacitances of the two top plates, late nodes joined
+  real c_samp_p, c_samp_n;               // what each plate holds at the sampling instant
   real switched_p, switched_n;           // sums of the bit weights
   real ron_mean_p, ron_mean_n;
   real anchor_p, anchor_n, anchor_time;  // top plates at anchor_time, before later bottom-plate moves
@@ -52,7 +54,7 @@ module sar_core_model (
   logic decision;
 
   // PARAMETER FILE
-  localparam int KEYS = 25;
+  localparam int KEYS = 27;
   string keys_seen[$];
 
   task automatic read_values(input int fd, input string key, input int count, output real values[]);
@@ -98,6 +100,8 @@ module sar_core_model (
       else if (key == "cfixed_p_f") begin read_values(fd, key, 1, values); cfixed_p = values[0]; end
       else if (key == "cfixed_n_f") begin read_values(fd, key, 1, values); cfixed_n = values[0]; end
       else if (key == "cpn_f") begin read_values(fd, key, 1, values); cpn = values[0]; end
+      else if (key == "c_late_p_f") begin read_values(fd, key, 1, values); c_late_p = values[0]; end
+      else if (key == "c_late_n_f") begin read_values(fd, key, 1, values); c_late_n = values[0]; end
       else if (key == "dac_tau_down_s") begin read_values(fd, key, 1, values); tau_down = values[0]; end
       else if (key == "dac_tau_up_s") begin read_values(fd, key, 1, values); tau_up = values[0]; end
       else if (key == "offset_cm_v") begin read_values(fd, key, CM_POINTS, values); foreach (offset_cm[i]) offset_cm[i] = values[i]; end
@@ -221,16 +225,17 @@ module sar_core_model (
     ron_now_p = ideal_ron ? ron_mean_p : gate_table(anchor_p, RON_P);
     ron_now_n = ideal_ron ? ron_mean_n : gate_table(anchor_n, RON_N);
     rebase(t);
-    anchor_p = source_p + (anchor_p - source_p) * $exp(-elapsed / ((r_source + ron_now_p) * c_side_p));
-    anchor_n = source_n + (anchor_n - source_n) * $exp(-elapsed / ((r_source + ron_now_n) * c_side_n));
+    anchor_p = source_p + (anchor_p - source_p) * $exp(-elapsed / ((r_source + ron_now_p) * c_samp_p));
+    anchor_n = source_n + (anchor_n - source_n) * $exp(-elapsed / ((r_source + ron_now_n) * c_samp_n));
   endtask
 
   // SAMPLING
-  // The gate leaves its held error, measured against input with its real load, and kT/C.
+  // The gate leaves its held error, measured against input with its real load, and kT/C. The
+  // late node, held at vdd while tracking, then joins the plate and shares its charge.
   task automatic hold(input real t);
     real ktc_p, ktc_n;
-    ktc_p = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_side_p);
-    ktc_n = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_side_n);
+    ktc_p = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_samp_p);
+    ktc_n = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_samp_n);
     follow(t);
     if (!ideal_held) begin
       anchor_p += gate_table(anchor_p, HELD_P);
@@ -240,6 +245,8 @@ module sar_core_model (
       anchor_p += ktc_p * gaussian();
       anchor_n += ktc_n * gaussian();
     end
+    anchor_p += c_late_p / c_side_p * (vdd - anchor_p);
+    anchor_n += c_late_n / c_side_n * (vdd - anchor_n);
   endtask
 
   // COMPARATOR
@@ -311,6 +318,8 @@ module sar_core_model (
       cfixed_p = switched_p / 511.0;
       cfixed_n = switched_n / 511.0;
       cpn = 0.0;
+      c_late_p = 0.0;
+      c_late_n = 0.0;
     end
     if (ideal_settling) begin
       tau_down = 0.0;
@@ -324,6 +333,8 @@ module sar_core_model (
       c_side_n += cross_n[k];
     end
     c_det = c_side_p * c_side_n - cpn * cpn;
+    c_samp_p = c_side_p - c_late_p;
+    c_samp_n = c_side_n - c_late_n;
 
     for (int k = 0; k < BITS; k++) begin
       bot_start_p[k] = vref;  bot_target_p[k] = vref;  bot_time_p[k] = 0.0;  bot_tau_p[k] = 0.0;

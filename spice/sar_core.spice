@@ -12,8 +12,11 @@ xdriver dp[8] dp[7] dp[6] dp[5] dp[4] dp[3] dp[2] dp[1] dp[0]
 + dn[8] dn[7] dn[6] dn[5] dn[4] dn[3] dn[2] dn[1] dn[0]
 + botp[8] botp[7] botp[6] botp[5] botp[4] botp[3] botp[2] botp[1] botp[0]
 + botn[8] botn[7] botn[6] botn[5] botn[4] botn[3] botn[2] botn[1] botn[0] vref avss cdac_driver
-xcomparator top_p top_n cmp_clk outp outn avdd avss comparator
+xcomparator late_p late_n cmp_clk outp outn avdd avss comparator
 xlatch outp outn cmp avdd avss sr_latch
+* Placed last, so that every block before it keeps its mismatch draw at a given seed.
+xlate track top_p top_n late_p late_n botp[8] botp[7] botp[6] botp[5] botn[8] botn[7] botn[6] botn[5]
++ avdd avss late_join
 
 * WIRES BETWEEN BLOCKS
 * Every leaf is drawn and extracted on its own, so these estimate only the nets that join
@@ -59,8 +62,18 @@ xwire_dn3 dn[3] avss cparasitic c=2f
 xwire_dn2 dn[2] avss cparasitic c=2f
 xwire_dn1 dn[1] avss cparasitic c=2f
 xwire_dn0 dn[0] avss cparasitic c=2f
-xwire_comparator_p top_p avss cparasitic c=1.5f
-xwire_comparator_n top_n avss cparasitic c=1.5f
+xwire_join_p top_p avss cparasitic c=1f
+xwire_join_n top_n avss cparasitic c=1f
+xwire_comparator_p late_p avss cparasitic c=1.5f
+xwire_comparator_n late_n avss cparasitic c=1.5f
+xwire_late_botp8 botp[8] avss cparasitic c=2f
+xwire_late_botp7 botp[7] avss cparasitic c=2f
+xwire_late_botp6 botp[6] avss cparasitic c=2f
+xwire_late_botp5 botp[5] avss cparasitic c=2f
+xwire_late_botn8 botn[8] avss cparasitic c=2f
+xwire_late_botn7 botn[7] avss cparasitic c=2f
+xwire_late_botn6 botn[6] avss cparasitic c=2f
+xwire_late_botn5 botn[5] avss cparasitic c=2f
 xwire_cmp_clk cmp_clk avss cparasitic c=5f
 xwire_outp outp avss cparasitic c=1f
 xwire_outn outn avss cparasitic c=1f

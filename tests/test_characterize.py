@@ -205,45 +205,90 @@ def array_couplings(cross=1e-17):
     return couplings
 
 
-def core_values(total_p=8.30e-12, total_n=8.38e-12, cpn=1.5e-15):
+LATE_UNITS = {8: 1.0, 7: 0.5, 6: 0.25, 5: 0.135}
+
+
+def late_couplings():
+    couplings = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        couplings[(side, f"vt{side}")] = 45e-15
+        couplings[(side, f"vt{other}")] = 0.0
+        for bit, units in LATE_UNITS.items():
+            couplings[(side, f"vb{side}{bit}")] = units * UNIT * (1.02 if side == "n" else 1.0)
+            couplings[(side, f"vb{other}{bit}")] = 2e-18
+    return couplings
+
+
+def core_values(total_p=8.30e-12, total_n=8.38e-12, cpn=1.5e-15, late_p=40e-15, late_n=41e-15):
     values = {}
     for tag, shift in (("600", 1e-15), ("200", -1e-15)):
         values[f"total_p_{tag}"] = total_p + shift
         values[f"total_n_{tag}"] = total_n + shift
+        values[f"sampled_p_{tag}"] = total_p - late_p + 2 * shift
+        values[f"sampled_n_{tag}"] = total_n - late_n + 2 * shift
         values[f"coupling_p_{tag}"] = cpn + shift / 10
         values[f"coupling_n_{tag}"] = cpn - shift / 10
     return values
 
 
 def test_capacitances_known_answer():
-    weight, cross, cpn, cfixed, total = ch.capacitances(array_couplings(), core_values())
-    assert weight["p"][0] == pytest.approx(256 * UNIT) and weight["p"][-1] == pytest.approx(UNIT)
-    assert weight["n"][0] == pytest.approx(256 * UNIT * 1.01)
-    assert cross["p"][0] == pytest.approx(9e-17) and cross["p"][-1] == pytest.approx(1e-17)
+    weight, cross, cpn, cfixed, total, c_late = ch.capacitances(array_couplings(), late_couplings(), core_values())
+    assert weight["p"][0] == pytest.approx(257 * UNIT) and weight["p"][-1] == pytest.approx(UNIT)
+    assert weight["p"][3] == pytest.approx(32.135 * UNIT) and weight["p"][4] == pytest.approx(16 * UNIT)
+    assert weight["n"][0] == pytest.approx(256 * UNIT * 1.01 + UNIT * 1.02)
+    assert cross["p"][0] == pytest.approx(9e-17 + 2e-18) and cross["p"][-1] == pytest.approx(1e-17)
     assert cpn == pytest.approx(1.5e-15)
     assert total["p"] == pytest.approx(8.30e-12) and total["n"] == pytest.approx(8.38e-12)
+    assert c_late["p"] == pytest.approx(40e-15) and c_late["n"] == pytest.approx(41e-15)
+    late = 1.885 * UNIT
     switched = 511 * UNIT
-    assert cfixed["p"] == pytest.approx(8.30e-12 - switched - 45e-17 - 1.5e-15)
-    assert cfixed["n"] == pytest.approx(8.38e-12 - 1.01 * switched - 45e-17 - 1.5e-15)
+    assert cfixed["p"] == pytest.approx(8.30e-12 - switched - late - 45e-17 - 8e-18 - 1.5e-15)
+    assert cfixed["n"] == pytest.approx(8.38e-12 - 1.01 * switched - 1.02 * late - 45e-17 - 8e-18 - 1.5e-15)
 
 
 def test_capacitances_unconnected_bit_fails():
     couplings = array_couplings()
     couplings[("n", "vbn3")] = 0.0
     with pytest.raises(ch.CharacterizeError):
-        ch.capacitances(couplings, core_values())
+        ch.capacitances(couplings, late_couplings(), core_values())
 
 
 def test_capacitances_negative_cfixed_fails():
     with pytest.raises(ch.CharacterizeError):
-        ch.capacitances(array_couplings(), core_values(total_p=8.0e-12))
+        ch.capacitances(array_couplings(), late_couplings(), core_values(total_p=8.0e-12))
 
 
-def test_capacitances_missing_core_value_fails():
-    values = core_values()
-    del values["coupling_n_200"]
+@pytest.mark.parametrize("late_p", [-1e-15, 200e-15])
+def test_capacitances_late_node_out_of_range_fails(late_p):
     with pytest.raises(ch.CharacterizeError):
-        ch.capacitances(array_couplings(), values)
+        ch.capacitances(array_couplings(), late_couplings(), core_values(late_p=late_p))
+
+
+@pytest.mark.parametrize("name", ["coupling_n_200", "sampled_p_600"])
+def test_capacitances_missing_core_value_fails(name):
+    values = core_values()
+    del values[name]
+    with pytest.raises(ch.CharacterizeError):
+        ch.capacitances(array_couplings(), late_couplings(), values)
+
+
+def test_late_couplings_read_back(tmp_path):
+    path = tmp_path / "late_couplings.txt"
+    lines = ["# port farads"] + [f"{side} {source} {value:.6e}" for (side, source), value in late_couplings().items()]
+    path.write_text("\n".join(lines) + "\n")
+    read = ch.read_late_couplings(path)
+    assert read[("p", "vbp8")] == pytest.approx(UNIT, rel=1e-6)
+    assert read[("n", "vbn5")] == pytest.approx(0.135 * 1.02 * UNIT, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "p vbp8 1e-14\n", "p vbp8 nan\n", "p vbp9 1e-14\n", "q vbp8 1e-14\n"])
+def test_late_couplings_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "late_couplings.txt"
+    path.write_text(text)
+    with pytest.raises(ch.CharacterizeError):
+        ch.read_late_couplings(path)
+    with pytest.raises(ch.CharacterizeError):
+        ch.read_late_couplings(tmp_path / "none.txt")
 
 
 # DAC SETTLING
@@ -501,7 +546,7 @@ class FakeSetting:
     vdd, vref = 1.2, 0.8
 
 
-ORDER = ("sample_tg", "sample_tg", "cdac", "cdac_driver", "comparator", "sr_latch")
+ORDER = ("sample_tg", "sample_tg", "cdac", "cdac_driver", "comparator", "sr_latch", "late_join")
 
 
 def block_order(deck):
@@ -520,8 +565,8 @@ def block_order(deck):
 
 
 @pytest.mark.parametrize("deck", [
-    ch.ron_deck(), ch.held_deck(), ch.array_deck(),
-    ch.core_deck(), ch.dac_deck(),
+    ch.ron_deck(), ch.held_deck(), ch.array_deck(), ch.late_deck(),
+    ch.core_deck(1.2), ch.dac_deck(),
     ch.offset_deck(FakeSetting(), {"p": 8.4e-12, "n": 8.4e-12}),
     ch.noise_deck(FakeSetting(), {"p": 8.4e-12, "n": 8.4e-12}, 1e-3),
 ])

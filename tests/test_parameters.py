@@ -27,16 +27,24 @@ def test_nominal_case_reads_whole():
 
 def test_gain_error_of_the_fixed_capacitance():
     params = parameters.read(NOMINAL)
-    # one unit of the fixed capacitance terminates the array, so only the other 40 fF are gain error
-    assert parameters.gain_error(params) == pytest.approx(40e-15 / (512 * UNIT), rel=1e-6)
+    # 30 fF of the fixed capacitance join late and one unit terminates the array, so 10 fF are gain error
+    assert parameters.gain_error(params) == pytest.approx(10e-15 / (512 * UNIT), rel=1e-6)
+
+
+def test_gain_error_is_a_magnitude():
+    params = parameters.read(NOMINAL)
+    params["c_late_p_f"] = [40e-15]
+    params["c_late_n_f"] = [35e-15]
+    # the sampled plates fall short of 512 units by 0 and 5 fF, and the shortfall is the figure
+    assert parameters.gain_error(params) == pytest.approx(5e-15 / (512 * UNIT), rel=1e-6)
 
 
 def test_tracking_tau_takes_the_larger_ron():
     params = parameters.read(NOMINAL)
-    expected = (5000 + 3500) * (512 * UNIT + 40e-15)
+    expected = (5000 + 3500) * (512 * UNIT + 10e-15)
     assert parameters.tracking_tau_s(params) == pytest.approx(expected, rel=1e-3)
     params["ron_n_ohm"] = [value * 2 for value in params["ron_n_ohm"]]
-    assert parameters.tracking_tau_s(params) == pytest.approx((5000 + 7000) * (512 * UNIT + 40e-15), rel=1e-3)
+    assert parameters.tracking_tau_s(params) == pytest.approx((5000 + 7000) * (512 * UNIT + 10e-15), rel=1e-3)
 
 
 def test_static_error_counts_offset_of_either_sign():

@@ -185,3 +185,18 @@ def test_bad_codes_fail(tmp_path, argv):
     done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "slots4.py"), *argv], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.8"})
     assert done.returncode != 0
+
+
+def test_plates_are_read_before_decisions_9_and_0():
+    table = run_table()
+    table["top_p"] = 0.6 + 0.5e3 * table["time"]  # 1 mV a microsecond of differential
+    table["top_n"] = 0.6 - 0.5e3 * table["time"]
+    result = slots4.analyse(table, VDD, VREF)
+    for entry in result["kept"]:
+        assert entry["sampled"] == pytest.approx(1e3 * (entry["sample"] + PERIOD / 2 - 10e-9), rel=1e-3)
+        assert entry["residue"] == pytest.approx(1e3 * (entry["sample"] + 9.5 * PERIOD - 10e-9), rel=1e-3)
+
+
+def test_plates_are_optional_in_the_table():
+    result = slots4.analyse(run_table(), VDD, VREF)
+    assert all(entry["sampled"] is None and entry["residue"] is None for entry in result["kept"])

@@ -57,16 +57,40 @@ def test_injection_needs_all_four_codes():
         worst_case.injection({"injection_961_lsb": 0.1, "injection_67_lsb": 0.1, "injection_602_lsb": 0.1})
 
 
-def topplate_values(p600, n600, p200, n200):
-    return {"ctot_600_ff": 8000.0, "ctot_200_ff": 8000.0, "cp_p_600_ff": p600, "cp_n_600_ff": n600,
-            "cp_p_200_ff": p200, "cp_n_200_ff": n200}
+def topplate_values(p600, n600, p200, n200, full_scale=8176.0):
+    return {"c_samp_p_600_ff": p600, "c_samp_n_600_ff": n600, "c_samp_p_200_ff": p200, "c_samp_n_200_ff": n200,
+            "full_scale_p_600_ff": full_scale, "full_scale_n_600_ff": full_scale,
+            "full_scale_p_200_ff": full_scale, "full_scale_n_200_ff": full_scale}
 
 
-@pytest.mark.parametrize("values", [(33.0, 30.0, 31.0, 29.0), (29.0, 31.0, 30.0, 33.0)])
+@pytest.mark.parametrize("values", [(8210.0, 8200.0, 8205.0, 8190.0), (8190.0, 8205.0, 8200.0, 8210.0)])
 def test_topplate_takes_the_larger_side_and_level(values):
     figures = worst_case.topplate(topplate_values(*values))
-    assert figures["cp_ff"] == 33.0
-    assert figures["gain_error_pct"] == pytest.approx(100 * 33.0 / 8000.0)
+    ideal = 8176.0 * 512 / 511
+    assert figures["c_samp_ff"] == 8210.0
+    assert figures["gain_error_pct"] == pytest.approx(100 * (8210.0 / ideal - 1))
+
+
+def test_topplate_ideal_converter_has_no_gain_error():
+    # 511 switched units and a sampled top plate of 512 units
+    figures = worst_case.topplate(topplate_values(512.0, 512.0, 512.0, 512.0, full_scale=511.0))
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [(8180.0, 8100.0, 8185.0, 8190.0), (8190.0, 8185.0, 8100.0, 8180.0)])
+def test_topplate_worst_is_the_larger_magnitude_and_keeps_its_sign(values):
+    figures = worst_case.topplate(topplate_values(*values))
+    ideal = 8176.0 * 512 / 511
+    assert figures["gain_error_signed_pct"] == pytest.approx(100 * (8100.0 / ideal - 1))
+    assert figures["gain_error_pct"] == pytest.approx(-figures["gain_error_signed_pct"])
+    assert figures["gain_error_pct"] > 0
+
+
+def test_topplate_needs_every_side_and_level():
+    values = topplate_values(8200.0, 8200.0, 8200.0, 8200.0)
+    del values["full_scale_n_200_ff"]
+    with pytest.raises(worst_case.FigureError):
+        worst_case.topplate(values)
 
 
 def test_script_prints_figures_from_the_run_log(tmp_path):

@@ -21,7 +21,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -370 2 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -430 2 0 {name=l2 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=clk_int}
 C {devices/lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=avdd}
 T {tail switch, thick oxide: its higher threshold leaves about 0.5 V of overdrive, so the pair current rises only 1.6 times from 0.6 V to 0.2 V common mode at tt (2.3 times with a thin-oxide switch) and gm/Id stays nearly level. W/L = 1.25 sets 0.37 uA at slow_cold and 0.6 V, which decides in 127 ns} 70 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1
@@ -112,7 +112,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -430 2 0 {name=l29 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 920 -370 2 0 {name=l30 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l31 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l31 sig_type=std_logic lab=clk_int}
 C {devices/lab_pin.sym} 920 -400 2 0 {name=l32 sig_type=std_logic lab=avss}
 T {reset: clears the integrating node within a few ns, small to keep leakage and clock load low} 970 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=M8
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -280 2 0 {name=l33 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 920 -220 2 0 {name=l34 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l35 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l35 sig_type=std_logic lab=clk_int}
 C {devices/lab_pin.sym} 920 -250 2 0 {name=l36 sig_type=std_logic lab=avss}
 T {reset, as M7} 970 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M9
@@ -138,7 +138,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -130 2 0 {name=l37 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 -70 2 0 {name=l38 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l39 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l39 sig_type=std_logic lab=clk_int}
 C {devices/lab_pin.sym} 920 -100 2 0 {name=l40 sig_type=std_logic lab=avss}
 T {output reset low} 970 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=M10
@@ -151,7 +151,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 20 2 0 {name=l41 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 920 80 2 0 {name=l42 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 880 50 0 0 {name=l43 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 880 50 0 0 {name=l43 sig_type=std_logic lab=clk_int}
 C {devices/lab_pin.sym} 920 50 2 0 {name=l44 sig_type=std_logic lab=avss}
 T {output reset low, as M9} 970 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C1
@@ -172,16 +172,68 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 900 370 2 0 {name=l47 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 900 430 2 0 {name=l48 sig_type=std_logic lab=avss}
 T {integrating capacitor, as C1} 970 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 550 0 0 {name=MK
-l=0.13u
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 550 0 0 {name=MK
+l=30u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 580 2 0 {name=l49 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 920 520 2 0 {name=l50 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 880 550 0 0 {name=l51 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 920 550 2 0 {name=l52 sig_type=std_logic lab=avdd}
+T {tail keeper, always on: thick oxide and 30 um of length give 23 to 101 nA from ss to ff at -40 C with the tail at 0.7 V. The tail then sits one pair Vsg above the inputs in reset and at avdd while tracking, when the late node holds the pair off, so no phase leaves it to leakage} 970 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MB1P
+l=0.5u
 w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 580 2 0 {name=l49 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 520 2 0 {name=l50 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 880 550 0 0 {name=l51 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 920 550 2 0 {name=l52 sig_type=std_logic lab=avdd}
-T {tail keeper, always off: its leakage holds the tail in reset where the thin-oxide switch did (about 0.6 V with 0.6 V inputs), so the pair stays depleted and the input capacitance does not grow} 970 530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -430 2 0 {name=l53 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1820 -370 2 0 {name=l54 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l55 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1820 -400 2 0 {name=l56 sig_type=std_logic lab=avdd}
+T {clock buffer, first inverter: the port sees about 2 fF instead of MT, the reset gates and their wiring. Sized as MB2, which it drives with 0.1 to 0.5 ns edges} 1870 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MB1N
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -280 2 0 {name=l57 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1820 -220 2 0 {name=l58 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1780 -250 0 0 {name=l59 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1820 -250 2 0 {name=l60 sig_type=std_logic lab=avss}
+T {first inverter, as MB1P} 1870 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=MB2P
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -130 2 0 {name=l61 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1820 -70 2 0 {name=l62 sig_type=std_logic lab=clk_int}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l63 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1820 -100 2 0 {name=l64 sig_type=std_logic lab=avdd}
+T {clock buffer, second inverter: 0.3/0.5 devices drive the 10 fF of MT, the four reset gates and their wiring with a 0.5 to 0.8 ns reset edge and a 0.2 to 0.3 ns strobe edge (extracted, ff to ss at -40 C), where the boundary cell gives tens of ps, so the latch is never reset by a step that the solver cannot follow. The strobe comes 0.4 to 0.7 ns later} 1870 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=MB2N
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 20 2 0 {name=l65 sig_type=std_logic lab=clk_int}
+C {devices/lab_pin.sym} 1820 80 2 0 {name=l66 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1780 50 0 0 {name=l67 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1820 50 2 0 {name=l68 sig_type=std_logic lab=avss}
+T {second inverter, as MB2P} 1870 30 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+# Converter runs stopping at the comparator's reset
+
+## What failed
+
+At the fast corners the converter's transient runs stopped with "timestep too small", at a time that moved with the host, the load and every solver setting. With every leaf drawn, `make perturbation` on the committed circuit before this change stopped all eight runs at ff, 1.32 V, -40 C with wcs passives (slots4_ends and overrange, each as CI runs it, at reltol 2e-4 and 5e-5, and with the clock 5 ps later), between 3.0 and 28.4 us, at xadc.cmp_clk_a or the comparator's outn. Two runs of the same deck on this host stopped at 3.435 us and at 8.435 us.
+
+Every stop fell 1.3 ns after a rising clock edge, on the first step of cmp_clk_a's rise, with the comparator still latched from the decision before (outp at 1.32 V, outn at 0 V, ip, in and the tail at 1.32 V).
+
+## Cause
+
+Runs of slots4_ends at ff, 1.32 V, -40 C, wcs, each changing one thing:
+
+| circuit | result |
+|---|---|
+| drawn comparator, as committed | stops at 3.435 us, cmp_clk_a |
+| schematic comparator, otherwise as committed | runs to its end (codes 1013, 10, 541, 482) |
+| drawn comparator on the late node | stops at 3.435 us, cmp_clk_a |
+| drawn comparator on the late node, tail keeper of 23 to 101 nA | stops at 4.685 us, outn |
+| as above, without the extraction's couplings between signal nets | stops at 5.102 us, cmp_clk_a |
+| as above with the couplings, 20 kohm in series with the comparator's clock | runs to its end |
+| as above, the comparator clocked through two inverters of W/L 0.3/0.5 um | runs to its end |
+
+So the drawn comparator's extra node capacitance and the 20 ps edge that the boundary stdcell puts on the reset devices and the tail switch together leave the solver no step. The tail, which only leakage held in reset, made it worse but was not the whole cause.
+
+## Fix
+
+Both changes are in the comparator, in its schematic and its layout:
+
+- The tail has a keeper, a thick-oxide PMOS of W/L 0.3/30 um with its gate on avss, which passes tens of nA (23 nA at ss, -40 C to 101 nA at ff, -40 C with the tail at 0.7 V). The comparator's inputs now sit on the late node, which is held at avdd while tracking, so the pair is off then and the keeper pulls the tail to avdd. In reset during a conversion the tail sits one pair Vsg above the inputs.
+- The tail switch and the four reset devices take their clock from two inverters of W/L 0.3/0.5 um inside the comparator, whose edges are a few hundred ps, slower than the boundary stdcell's 20 ps and still far inside the 208 ns half cycle.
+
+The perturbation runs after the fix are in doc/crossings.md.
