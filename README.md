@@ -2,14 +2,16 @@
 
 ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are taken apart in code. Each conversion takes twelve clock cycles of 2.4 MHz, two of them tracking. The conversion controller is also the slot sequencer. Its modulo-four ring counter drives the four antenna enables, every dwell spends one conversion on blanking and one on a kept code, and every kept code carries a tag naming its antenna, so each antenna is sampled at 25 kS/s.
 
-The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side (256C down to 1C) with monotonic switching. There is no terminating unit: the top plate's own parasitic stands in for it. The comparator is a StrongARM latch with a PMOS input pair, because its common mode falls from 0.6 V to about 0.2 V during a conversion, followed by an SR latch of input inverters and a cross-coupled NAND pair. Every analog leaf is drawn in Magic and simulated from its extraction. The logic is synthesisable SystemVerilog on sg13g2_stdcell and is co-simulated with the transistors through ngspice d_cosim and Verilator. Every net between the logic and an analog block passes a kit stdcell simulated as transistors.
+The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side (256C down to 1C) with monotonic switching. There is no terminating unit: the top plate's own parasitic stands in for it. Each side also has a late node, which carries 1, 1/2, 1/4 and 0.135 of a unit driven with bits 8 to 5, and the comparator's input. The late node is held at avdd while tracking and joins the top plate through a transmission gate about a nanosecond after the sampling instant, so its weight adds to the upper bits without being charged to the input. This cancels the gain error that the top plate's parasitic would otherwise leave. The comparator is a StrongARM latch with a PMOS input pair, because its common mode falls from 0.6 V to about 0.2 V during a conversion, followed by an SR latch of input inverters and a cross-coupled NAND pair. A keeper of tens of nA defines its tail in every phase, and a slow two-inverter buffer clocks it, so no edge inside it is faster than a few hundred ps. Every analog leaf is drawn in Magic and simulated from its extraction. The logic is synthesisable SystemVerilog on sg13g2_stdcell and is co-simulated with the transistors through ngspice d_cosim and Verilator. Every net between the logic and an analog block passes a kit stdcell simulated as transistors.
 
 ```
  vinp -5k- [sample_tg] -top_p-+- [cdac P] -botp<8:0>- [cdac_driver] <- dp<8:0> -+
-                              +- [comparator] -outp,outn- [sr_latch] -- cmp --->| sar_ctrl
+                              +- [late_join] -late_p,late_n-+                  |
+                              |      ^ botp/botn<8:5>       |                  |
+                              |                 [comparator] -outp,outn- [sr_latch] -- cmp --> sar_ctrl
  vinn -5k- [sample_tg] -top_n-+- [cdac N] -botn<8:0>- [cdac_driver] <- dn<8:0> -| (SystemVerilog,
                                    ^ cmp_clk                                    |  sg13g2_stdcell)
-          track ^                  +--------------------------------------------+
+          track ^ (also to late_join)                                           |
                                    clk, rst_n -> code<9:0> tag<1:0> ant_en<3:0> valid
 ```
 
@@ -90,6 +92,8 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make layout` | the GDS of every drawn leaf from its Magic script `layout/BLOCK.tcl`, and the project's own extraction of the sampling gate |
 | `make layout_plot` | redraws the layout plots of the array and of the other leaves from the built GDS |
 | `make crossings_config` | a probe configuration with the three crossings of supply, temperature and passives as corners, for `signoff sim` |
+| `make perturbation` | slots4_ends and overrange at fast_hot and the three crossings, each as CI runs it, at reltol 2e-4 and 5e-5 and with the clock 5 ps later (32 runs, about 25 minutes on 8 cores), judged by every run reaching its end; the table is in `doc/crossings.md` |
+| `make kpex` | a second capacitance extraction of the drawn array and the sampling gate with KLayout-PEX's 2.5D engine, in a Python 3.12 venv that it makes (about 100 s) |
 | `make slots4_tolerance` | slots4 at TOLERANCE_CORNER (tt) with the default charge tolerance and with 1e-16, timed |
 | `make plots` | draws the datasheet's curves from the folder of the last `make test`, installing matplotlib where it is missing |
 | `make model` | the chip-level model in Verilator, which the model benches run |
@@ -101,9 +105,9 @@ The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Magi
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (sample_tg, cdac, cdac_driver, comparator, sr_latch) with symbols, and the generators of the two large schematics |
+| `xschem/` | leaf cells (sample_tg, cdac, cdac_driver, comparator, sr_latch, late_join) with symbols, and the generators of the two large schematics |
 | `spice/` | `sar_core.spice` with its estimated wire loads, one section per block, and `ortolan_slot.spice`, the converter with the logic in co-simulation |
-| `layout/` | one Magic script a drawn leaf (cdac, comparator, sample_tg, cdac_driver, sr_latch), the flat extraction script of the gate, and their make rules |
+| `layout/` | one Magic script a drawn leaf (cdac, comparator, sample_tg, cdac_driver, sr_latch, late_join), the flat extraction script of the gate, their make rules, and the second extraction (`kpex.mk`, `kpex_caps.py`) |
 | `rtl/` | `sar_ctrl.sv`, the co-simulation wrapper and its make rules |
 | `model/` | the real-number model of the analog core and the chip-level model around sar_ctrl, their characterization, and the model benches with their SNDR and code-density measurements |
 | `tb/` | the Icarus testbench of sar_ctrl, the logic bench around the model (rtl_bench), the reset test and the activity run of the flow |
