@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1, R4-2, B-1, B-5, B-m1, B-m3; R4-3, B-2 to B-4 and B-m2 belong to the modes and the logic's power, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1, R4-2, B-1, B-5, B-m1, B-m3; R4-3, B-2 to B-4 and B-m2 belong to the modes and the logic's power, which are not built yet). A fifth took the drawn leaves, ran a clean clone on another host, held-out four-slot sets and a second extraction, and read the plan for convergence and gain by late weights (R5-1 to R5-5, C-1, C-3, C-4, C-m1 to C-m3; C-2 and C-m4 belong to the assembled core and the reference buffer, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
 
 Results name their bench. Unless a seed or another netlist is named, the rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
 
@@ -180,4 +180,59 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
      - Each new run is timed, and CI stays under 45 minutes.
      - Per bench of one core, from the CI run: slots4_ends 728 s and overrange 725 s over their four corners; the leaves' own configurations 5 to 15 s of wall time each (comparator_offset 39 s, pullup_tau 18 s, sample_tg_injection 8 s and load_imbalance 1 s of benches). CI took 1948 s of wall time on 8 cores.
 
+   * - R5-1
+     - A clean clone on another host ends SIGNOFF FAIL: slots4_ends at fast_hot stops at 11.77 us at xadc.xcore.outp and overrange at 18.02 us at outn, while the same commit passed on the host that landed it. At ff, 1.32 V, -40 C with wcs passives four-slot runs stop within 3.0 to 4.3 us at cmp_clk_a or outn.
+     - serious
+     - The comparator's tail has a keeper of tens of nA (thick-oxide PMOS, W/L 0.3/30 um, gate on avss) and its tail switch and reset devices are clocked through two inverters of W/L 0.3/0.5 um, whose edges are a few hundred ps. Scratch runs showed the drawn comparator's node capacitance and the boundary cell's 20 ps clock edge to be the cause, and the keeper alone not enough (doc/failures/comparator_reset_convergence.md). Landed with the comparator on the late node (C-4).
+     - ``make perturbation`` on the committed circuit before the change: all eight runs at ff, 1.32 V, -40 C, wcs stop, between 3.0 and 28.4 us. After it: 32 of 32 runs reach their end (doc/crossings.md). In CI: @CI_ROBUST@
+   * - R5-2
+     - Capacitance added to the upper bits is charged to the input at sampling too, so it absorbs no gain: 1, 1/2, 1/4 and 1/8 unit on bits 8 to 5 take an ideal converter from 0.488% to 0.461% only.
+     - serious
+     - The same capacitors sit on a late node a side (leaf late_join), held at avdd while tracking and joined to the top plate after the sampling instant, with the comparator's input on it. B-1's cap of 0.4 unit no longer applies.
+     - ``topplate_cap`` with every leaf drawn: gain error +0.031 / -0.037 / -0.038 / +0.097% (tt / slow_hot / slow_cold / fast_hot), within the 0.3% row and the 0.2% stretch. ``model_dnl`` over 16 seeds with the late weights: @CI_DNL@
+   * - R5-3
+     - Two held-out sets of four slots near both ends read 3 LSB off at fast_hot and at ff, 1.08 V, 85 C, the row's limit.
+     - serious
+     - R5-2.
+     - ``slots4_ends`` (codes 1011, 12, 541, 482) with its 1 LSB stretch row beside the 3 LSB row: @CI_ENDS@ At fast_hot and the three crossings ``make perturbation`` reads 1011, 12, 541, 482 exactly.
+   * - R5-4
+     - KLayout-PEX's 2.5D engine puts the drawn array's top plate at 49.4 fF to ground against Magic's 32.7 fF, about 0.2% more gain error at fast_hot, unknown to the datasheet.
+     - minor
+     - The datasheet gives the gain error on both extractions. ``make kpex`` runs the second one (klayout-pex 0.11.1 in a Python 3.12 venv).
+     - ``make kpex``: top_p 31.8 fF to avss and 17.6 fF to the substrate, 49.4 fF in all, in 53 s of one core; the gate's out net 1.72 fF in all. On that extraction the gain error would read about +0.23% at tt and +0.32% at fast_hot, over the 0.3% row at fast_hot; Magic's extraction, the sign-off's, gives +0.097%.
+   * - R5-5
+     - The leaves' layout plot names no block and has no scale, and the boundary stdcells simulate from their SPICE netlists, so rows read "met on the schematic".
+     - minor
+     - Each block is named on the plot and a 10 um bar is drawn. The kit's layouts of sg13g2_buf_2, sg13g2_nand2b_2, sg13g2_nand2_1 and sg13g2_inv_1 were given to signoff through [[cell]] entries, and then taken out again: their extracted netlists left the model's characterization without an operating point and stopped slots4_ends at slow_cold. Open in signoff/pending (boundary_cells_layout).
+     - doc/leaves_layout.png, from the built GDS. With the kit's layouts, a CI run on a clean clone missed sndr and model_agreement at slow_cold and fast_hot (no operating point in the held sweep at 0.1 and 1.1 V and in the offset search) and four_slots_ends at slow_cold (timestep too small at 41.6 us). The same slots4_ends deck with the kit's SPICE netlists in place of the extracted cells ran through, and so did the model at fast_hot.
+   * - C-1
+     - With late weights the gain row, (C_samp - 512 Cu) / 512 Cu, cannot see the correction.
+     - serious
+     - The row is |C_samp / (W_fs x 512/511) - 1|, with W_fs the full-scale weight, main and late weights of bits 8 to 0, taken through the join gates in sar_core. The converted figure from the end codes of slots4_ends stays beside it.
+     - ``topplate_cap`` prints C_samp, W_fs, the late weights, the join gates' top side and the late node at every corner (R5-2). ``slots4_ends``: converted gain error @CI_CONV@
+   * - C-3
+     - "Same codes" under perturbation judges accuracy, not convergence, because kept inputs can lie within microvolts of a transition.
+     - serious
+     - Runs are judged by reaching their end. Codes are compared only where the last residue puts the input at least 0.25 LSB from a transition, elsewhere the sampled differential and the residue within 0.1 LSB. Perturbed both ways, and shown first to stop the committed circuit. A make target outside CI.
+     - ``make perturbation``: 32 of 32 runs end, 20 of their 128 kept codes near a transition, whose plates moved by at most 3 uV. 20.5 minutes on 8 cores. ``tests/test_perturbation.py`` checks the judgement with known answers in both orders and garbled input.
+   * - C-4
+     - Each way of defining the tail meets a row: to avss costs decision time, to avdd tens of uA, a keeper of uA adds C_samp through the pair.
+     - serious
+     - The comparator moved onto the late node, held at avdd while tracking, so the pair is off then and its gate is not charged to the input, with a keeper of 23 to 101 nA. Landed in the same change as the late node.
+     - ``decision`` at slow_cold: @CI_DEC@ ``topplate_cap`` at fast_hot: +0.097% (C-1). ``slots4_ends`` at fast_hot: @CI_ENDS_FH@
+   * - C-m1
+     - An exact eighth unit is under MIM.a and MIM.f.
+     - minor
+     - Bit 5's late capacitor is the smallest legal MIM, 1.145 um square, 0.135 unit (2.15 fF at tt), drawn by hand because the kit's generator clamps small MIMs.
+     - ``signoff run signoff/late_join.toml``: DRC 0, LVS match, the join gates' top side 0.77 to 0.81 fF against 3.5 fF. Its weight is in ``topplate_cap``'s late weights and in the model's bit 5.
+   * - C-m2
+     - The join gate puts junction on the top plate, and kickback at the strobe passes it.
+     - minor
+     - Offset against common mode is characterized through the join gates, in ``offset_cm`` and in the model's characterization.
+     - ``offset_cm`` at ten seeds with the comparator on the late node: @CI_OSCM@
+   * - C-m3
+     - Join and hold controls as new outputs of sar_ctrl would float until d_cosim's first event (R3-1).
+     - minor
+     - late_join makes them from track, which rst_n forces through its boundary cell: join = NOR(track, track_d) and hold_b = NAND(track, track_d), with track_d two inverters of L = 1 um later, so the hold switch and the join gate never conduct together.
+     - ``slots4`` at ff, 1.08 V, 85 C (four_slots_low_supply) and every run of ``make perturbation`` start with no fallback note.
 Cases worked that held, from the first reading, are a +0.70 V conversion, the first frame after reset, a +0.85 V overrange at slow_cold, a 0.1 LSB input at slow_cold, rst_n released 2 ns before an edge, held-plate leakage at fast_hot, the drivers fed from 1.08 V to 1.32 V logic with their PMOS sources at vref, and the power budget.

@@ -22,7 +22,8 @@ set track_order {join track track_m track_d hold_b join_b}
 # short Metal1 bar between them and late_x is drawn away from it.
 set join_nmos 11.0
 set join_pmos 12.45       ;# NMOS diffusion 0.31 from the well (NW.d), PMOS diffusion 0.31 inside it (NW.c)
-set join_y 0.8
+set join_width 1.2        ;# W of all four join devices
+set join_y 1.25           ;# keeps the PMOS well strip 0.34 above the array edge
 set late_bridge 1.8
 set hold_column 9.25
 set track_port_column -1.25 ;# the NOR input MJ1, next to the centre line
@@ -81,7 +82,7 @@ proc terminal_via {x y width outward} {
 set device_list {
     pmos 0.3 0.13 {}  pmos 0.6 0.13 {}  pmos 0.3 1 {}
     nmos 0.3 0.13 {}  nmos 0.6 0.13 {}  nmos 0.3 1 {}
-    pmos 0.3 0.13 _up
+    nmos 1.2 0.13 {}  pmos 1.2 0.13 _up
 }
 foreach {kind width length variant} $device_list {
     set name ${kind}_[string map {. p} $width]_[string map {. p} $length]$variant
@@ -254,17 +255,19 @@ foreach side {-1 1} suffix {p n} {
     set inward [expr {-$side}]
     set nmos_x [expr {$side * $join_nmos}]
     set pmos_x [expr {$side * $join_pmos}]
-    getcell nmos_0p3_0p13 child 0 0 parent ${nmos_x}um [expr {$join_y - $channel_offset(nmos_0p3_0p13)}]um
-    getcell pmos_0p3_0p13_up child 0 0 parent ${pmos_x}um [expr {$join_y - $channel_offset(pmos_0p3_0p13_up)}]um
+    getcell nmos_1p2_0p13 child 0 0 parent ${nmos_x}um [expr {$join_y - $channel_offset(nmos_1p2_0p13)}]um
+    getcell pmos_1p2_0p13_up child 0 0 parent ${pmos_x}um [expr {$join_y - $channel_offset(pmos_1p2_0p13_up)}]um
+    set diffusion_low [expr {$join_y - $join_width / 2}]
+    set diffusion_high [expr {$join_y + $join_width / 2}]
     # Magic reads p+ diffusion in any part of an n-well narrower than 2.28 um
     # back from GDS as the kit's pnpMPA, so the strip under this PMOS is wider.
-    rect nwell [expr {$pmos_x + $inward * 0.715}] [expr {$join_y - 0.46}] [expr {$side * $well_edge}] $well_bottom
+    rect nwell [expr {$pmos_x + $inward * 0.715}] [expr {$diffusion_low - 0.31}] [expr {$side * $well_edge}] $well_bottom
 
     # Gates up to their tracks, tabs inwards
     foreach x [list $nmos_x $pmos_x] gate {join join_b} {
         set y $track_y($gate)
         set tab_x [expr {$x + $inward * 0.8}]
-        rect m1 [expr {$x - 0.215}] [expr {$join_y + 0.35}] [expr {$x + 0.215}] [expr {$y + 0.2}]
+        rect m1 [expr {$x - 0.215}] [expr {$diffusion_high + 0.2}] [expr {$x + 0.215}] [expr {$y + 0.2}]
         rect m1 $x [expr {$y - 0.2}] [expr {$x + $inward * 1.0}] [expr {$y + 0.2}]
         cut v1 $tab_x $y
         rect m2 [expr {$tab_x - 0.15}] [expr {$y - 0.25}] [expr {$tab_x + 0.15}] [expr {$y + 0.25}]
@@ -277,16 +280,16 @@ foreach side {-1 1} suffix {p n} {
     set inner_contact [expr {$nmos_x - $inward * 0.125}]
     set outer_contact [expr {$pmos_x + $inward * 0.125}]
     set middle [expr {($nmos_x + $pmos_x) / 2}]
-    rect m1 $inner_contact [expr {$join_y - 0.3}] $outer_contact [expr {$join_y + 0.05}]
-    rect m1 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}] [expr {$join_y - 0.3}]
+    rect m1 $inner_contact [expr {$diffusion_low - 0.15}] $outer_contact [expr {$diffusion_low + 0.2}]
+    rect m1 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}] [expr {$diffusion_low - 0.15}]
     port_label $top_net m1 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}] 0.3
 
     # late_x
     set late_net late_$suffix
     set nmos_late [expr {$nmos_x + $inward * 0.255}]
     set pmos_late [expr {$pmos_x - $inward * 0.255}]
-    set via_y [terminal_via $nmos_late $join_y 0.3 -1]
-    terminal_via $pmos_late $join_y 0.3 -1
+    set via_y [terminal_via $nmos_late $join_y $join_width -1]
+    terminal_via $pmos_late $join_y $join_width -1
     rect m2 [expr {$nmos_late - $narrow_width / 2}] [expr {$via_y - 0.15}] [expr {$nmos_late + $narrow_width / 2}] [expr {$stack_y + 0.15}]
     rect m2 [expr {$pmos_late - $narrow_width / 2}] [expr {$via_y - 0.15}] [expr {$pmos_late + $narrow_width / 2}] [expr {$late_bridge + 0.15}]
     rect m2 $nmos_late [expr {$late_bridge - 0.15}] $pmos_late [expr {$late_bridge + 0.15}]

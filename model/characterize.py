@@ -167,19 +167,24 @@ def bus(name, bits=BITS):
     return " ".join(f"{name}{bit}" for bit in range(bits - 1, -1, -1))
 
 
-def draw_blocks(*blocks):
+def draw_blocks(*blocks, gate_supply="0"):
     """Blocks that take their mismatch draw only, all ports on ground.
 
     ngspice draws a sample's random values in the order of the instance lines, so every deck
     places its blocks in the order of sar_core (gates, array, drivers, comparator, latch, late
-    block). A
+    block). The gates' isolation rings may be put on a supply, because at slow_cold an unpowered
+    ring beside the late block left the operating point to ngspice's transient fallback
+    (late weights, offset search). A
     block that precedes the one under test without being simulated is tied to ground here, and
     each block then carries the same draw as in the converter at that seed.
     """
     ports = {"sample_tg": 5, "cdac": 21, "cdac_driver": 38, "comparator": 7, "sr_latch": 5}
     lines = []
     for instance, cell in blocks:
-        lines.append(f"{instance} {' '.join(['0'] * ports[cell])} {cell}")
+        nets = ["0"] * ports[cell]
+        if cell == "sample_tg":
+            nets[3] = gate_supply
+        lines.append(f"{instance} {' '.join(nets)} {cell}")
     return "\n".join(lines)
 
 
@@ -403,7 +408,8 @@ end
 """)
     return f"""
 {draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"), ("xarray_draw", "cdac"),
-             ("xdriver_draw", "cdac_driver"), ("xcomparator_draw", "comparator"), ("xlatch_draw", "sr_latch"))}
+             ("xdriver_draw", "cdac_driver"), ("xcomparator_draw", "comparator"), ("xlatch_draw", "sr_latch"),
+             gate_supply="avdd")}
 
 * LATE BLOCK UNDER TEST, JOIN GATES CLOSED
 xlate low top_p top_n late_p late_n {' '.join("b" + name for name in bottoms)} avdd 0 late_join
@@ -629,7 +635,7 @@ def comparator_front(ctop, clock_source, plate_sources, plate_resistor="100k"):
     """Comparator and SR latch with the converter's wires and loads, behind draw-only blocks."""
     return f"""
 {draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"), ("xarray_draw", "cdac"),
-             ("xdriver_draw", "cdac_driver"))}
+             ("xdriver_draw", "cdac_driver"), gate_supply="avdd")}
 
 * COMPARATOR, LATCH AND LATE BLOCK, WIRES AS IN SAR_CORE
 * The join gates stay closed, so the comparator sees the plates through them as it does from

@@ -13,7 +13,9 @@ xin_cmp cmp_n cmp rst_n_i dvdd dvss sg13g2_nand2_1
 * CONVERSION CONTROL IN CO-SIMULATION
 * Bridge edges and delays are set because XSPICE defaults to 1 ns. The logic adds no delay of its own, so
 * the boundary stdcells carry the only delay into the core. The output pins come straight off the bridge.
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* The input bridges read 30% and 70% of vdd, not one threshold: an input exactly at a single threshold
+* flips the event side on every iteration, and at slow_cold a run stopped as cmp_n began to rise.
+.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
 alogic_in [clk_i rst_n_i cmp_n] [clk_d rst_n_d cmp_n_d] to_logic

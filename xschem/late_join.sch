@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 580 50 0 0 {name=l55 sig_type=std_logic lab=track_d}
 C {devices/lab_pin.sym} 620 50 2 0 {name=l56 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MJNp
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -199,10 +199,10 @@ C {devices/lab_pin.sym} 1220 -430 2 0 {name=l57 sig_type=std_logic lab=late_p}
 C {devices/lab_pin.sym} 1220 -370 2 0 {name=l58 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l59 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 1220 -400 2 0 {name=l60 sig_type=std_logic lab=avss}
-T {join gate: near minimum, so its top-side junction adds the least to C_samp; it settles the late node (about 40 fF) in under 1 ns, far inside the 208 ns before decision 9} 1270 -420 0 0 0.2 0.2 {}
+T {join gate: the comparator kickback crosses it at every strobe, so its Ron mismatch sets an offset that drifts with common mode. 1.2 um keeps that drift at 0.225 mV sigma over 10 seeds (0.74 mV at 0.3 um) against the 0.39 mV budget, and its top-side junction stays well inside 3.5 fF} 1270 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MJPp
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 1200 530 2 0 {name=l76 sig_type=std_logic lab=botp[5]}
 T {late weight of bit 5: the smallest legal MIM (MIM.a 1.14 um, MIM.f 1.30 um2), 0.135 unit where an eighth would be 0.125} 1270 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MJNn
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1820 -400 2 0 {name=l80 sig_type=std_logic lab=avss}
 T {join gate, as on the p side} 1870 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -250 0 0 {name=MJPn
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -92,7 +92,7 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make layout` | the GDS of every drawn leaf from its Magic script `layout/BLOCK.tcl`, and the project's own extraction of the sampling gate |
 | `make layout_plot` | redraws the layout plots of the array and of the other leaves from the built GDS |
 | `make crossings_config` | a probe configuration with the three crossings of supply, temperature and passives as corners, for `signoff sim` |
-| `make perturbation` | slots4_ends and overrange at fast_hot and the three crossings, each as CI runs it, at reltol 2e-4 and 5e-5 and with the clock 5 ps later (32 runs, about 25 minutes on 8 cores), judged by every run reaching its end; the table is in `doc/crossings.md` |
+| `make perturbation` | slots4_ends and overrange at fast_hot and the three crossings, each as CI runs it, at reltol 2e-4 and 5e-5 and with the clock 5 ps later (32 runs, about 18 minutes on 8 cores), judged by every run reaching its end; the table is in `doc/crossings.md` |
 | `make kpex` | a second capacitance extraction of the drawn array and the sampling gate with KLayout-PEX's 2.5D engine, in a Python 3.12 venv that it makes (about 100 s) |
 | `make slots4_tolerance` | slots4 at TOLERANCE_CORNER (tt) with the default charge tolerance and with 1e-16, timed |
 | `make plots` | draws the datasheet's curves from the folder of the last `make test`, installing matplotlib where it is missing |

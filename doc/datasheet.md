@@ -2,14 +2,16 @@
 
 ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC IP for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are separated in code. The conversion controller is also the slot sequencer. Its ring counter drives four one-hot antenna enables, each dwell holds one blanking and one kept conversion, and every kept code carries the tag of the antenna that was enabled when it was sampled. Each antenna is therefore sampled at 25 kS/s.
 
-The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side with monotonic switching, with no terminating unit. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.24 uW at 200 kS/s. Every analog leaf is drawn in Magic, and the converter is simulated from their extractions.
+The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side with monotonic switching, with no terminating unit. A late node a side carries 1, 1/2, 1/4 and 0.135 unit driven with bits 8 to 5, and the comparator's input. It is held at avdd while tracking and joins the top plate just after the sampling instant, so its weight adds to the upper bits without being charged to the input, and the gain error of top-plate sampling is cancelled by construction. A StrongARM comparator with a PMOS input pair follows the common mode from 0.6 V down to about 0.2 V during a conversion, and an SR latch holds its decision for the logic. The analog core takes about 1.24 uW at 200 kS/s. Every analog leaf is drawn in Magic, and the converter is simulated from their extractions.
 
 ```
  vinp -5k- [sample_tg] -top_p-+- [cdac P] -botp<8:0>- [cdac_driver] <- dp<8:0> -+
-                              +- [comparator] -outp,outn- [sr_latch] -- cmp --->| sar_ctrl
+                              +- [late_join] -late_p,late_n-+                  |
+                              |      ^ botp/botn<8:5>       |                  |
+                              |                 [comparator] -outp,outn- [sr_latch] -- cmp --> sar_ctrl
  vinn -5k- [sample_tg] -top_n-+- [cdac N] -botn<8:0>- [cdac_driver] <- dn<8:0> -| (SystemVerilog,
                                    ^ cmp_clk                                    |  sg13g2_stdcell)
-          track ^                  +--------------------------------------------+
+          track ^ (also to late_join)                                           |
                                    clk, rst_n -> code<9:0> tag<1:0> ant_en<3:0> valid
 ```
 
@@ -157,11 +159,11 @@ The Walden figure of merit, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02, 
 The chip-level model is the unchanged sar_ctrl around a real-number SystemVerilog model of the analog core with the ports of sar_core (`model/sar_core_model.sv`, `model/ortolan_slot_model.sv`). Its equations are these:
 
 - Each top plate tracks through the 5 kohm source and its gate, tau(v) = (5 kohm + Ron(v)) x C, with Ron swept against input voltage.
-- At the sampling edge the held error of the gate, swept against input with its real top-plate load, and kT/C noise are added.
-- Each switched bottom plate settles with the driver's time constant and moves both top plates through the bit weights, the cross couplings and the coupling Cpn of the extracted array, against each side's whole capacitance with its parasitic.
+- At the sampling edge the held error of the gate, swept against input with its real top-plate load, and kT/C noise of the sampled capacitance are added. The late node then joins at avdd: V += C_late / C_side x (vdd - V).
+- Each switched bottom plate settles with the driver's time constant and moves both top plates through the bit weights (main and late, the late ones taken through the join gates), the cross couplings and the coupling Cpn of the extracted array, against each side's whole capacitance with its parasitic and its late node.
 - The comparator decides on the differential less its offset at the present common mode (interpolated over 0.6, 0.4, 0.3 and 0.2 V) plus seeded noise of the .noise estimate's sigma. Its delay grows with the log of a small input, and a decision later than the next reset is lost.
 
-`model/characterize.py` measures every parameter at the corner and seed of the run (Ron, held error, capacitance matrix, top-plate capacitance, driver settling, comparator offsets, noise and delay). It takes about a minute of one core. The model then runs in Verilator, about 5 s for a record of 4096 samples an antenna.
+`model/characterize.py` measures every parameter at the corner and seed of the run (Ron, held error with the join gates held open, capacitance matrix of the array, late weights through the join gates, top-plate capacitance sampled and joined, driver settling, comparator offsets through the join gates, noise and delay). It takes about a minute of one core. The model then runs in Verilator, about 5 s for a record of 4096 samples an antenna.
 
 Where the SNDR goes: the model bench prints the worst antenna's SNDR with each error term switched off in turn (CI run, model bench, dB).
 
@@ -184,10 +186,11 @@ Every analog leaf is drawn in its own Magic script under layout/ and signed off 
 | block | area | drawn as | DRC, LVS | own row |
 |---|---|---|---|---|
 | cdac | 31,797 um2 (190 x 170 um) | 2 x 511 switched cap_cmim units of 3.2 um at a 5.1 um pitch, mirrored about a centre column of dummies inside a one-unit ring of dummies, the terminating unit's place a dummy | 0 errors, 1022 units match | array_dnl |
-| comparator | 942 um2 (31 x 30 um) | input pair and both cross-coupled pairs split ABBA with end dummies, integrating capacitors mirrored, clock and tail on the centre line | 0 errors, match | systematic offset at 0.6 V |
+| comparator | 1,126 um2 (32 x 35 um) | input pair and both cross-coupled pairs split ABBA with end dummies, integrating capacitors mirrored, clock and tail on the centre line, the 30 um tail keeper in a row of its own, the clock buffer beside the tail switch | 0 errors, match | systematic offset at 0.6 V |
 | sample_tg | 98 um2 | main devices with their 0.3-width dummies on the shared out diffusion, NMOS in its isolation box | 0 errors, LVS open (the isolbox, signoff/pending) | injection of two gates |
 | cdac_driver | 1,212 um2 (92 x 13 um) | 18 inverters at the array's 5.1 um pitch, P side mirrored to the N side, vref and avss rails | 0 errors, match | pull-up tau of bit 8 |
 | sr_latch | 155 um2 (18 x 8.6 um) | two mirrored halves, dummy inverter against the output buffer | 0 errors, match | input load imbalance |
+| late_join | 464 um2 (30 x 15 um) | two mirrored sides about the shared control, join gates at the array edge so that top_p and top_n stay short, each side's four late capacitors drawn by hand side by side | 0 errors, match | join gates' top side, 3.5 fF |
 
 The sampling gate's isolation box is drawn as the kit's PCell draws it, but signoff cannot read the isolbox device, and Magic writes none. Its converter netlist is therefore the project's own flat Magic extraction with the schematic's isolbox (layout/sample_tg_pex.tcl and layout/layout.mk), which make checks for the schematic's eleven transistors. The kit's KLayout LVS deck, run by hand, matched the nine MOS devices and found the box.
 
@@ -199,7 +202,7 @@ The drawn array, from build/layout/cdac.gds (`make layout_plot`).
 
 ![leaf layouts](leaves_layout.png)
 
-The other drawn leaves at one scale, from their built GDS (`make layout_plot`): comparator and sample_tg above, cdac_driver and sr_latch below.
+The other drawn leaves at one scale, named and with a 10 um bar, from their built GDS (`make layout_plot`).
 
 ## Curves
 

@@ -30,3 +30,15 @@ Both changes are in the comparator, in its schematic and its layout:
 - The tail switch and the four reset devices take their clock from two inverters of W/L 0.3/0.5 um inside the comparator, whose edges are a few hundred ps, slower than the boundary stdcell's 20 ps and still far inside the 208 ns half cycle.
 
 The perturbation runs after the fix are in doc/crossings.md.
+
+## A second stop, at slow_cold in a clean clone
+
+The first clean-clone CI run after the fix stopped slots4_ends at slow_cold at 41.60 us ("cause unrecorded"), 21 ns after the last strobe, as the SR latch began to flip and cmp_n to rise. The same commit ran through in the work tree. The two runs differed only in the order of the capacitors in the sampling gate's own Magic extraction, which Magic writes in a different order on each run, so the step control met different rounding. The CI run's own netlist stopped again at the same instant when rerun, so the case could be studied:
+
+| change to the CI run's netlist | result |
+|---|---|
+| none | stops at 41.60 us |
+| the boundary stdcells from the kit's SPICE netlists instead of their extracted layouts | runs to its end |
+| the logic's input bridges reading 30% and 70% of vdd instead of one threshold at 50% | runs to its end |
+
+Both are kept: the boundary stdcells simulate from the kit's SPICE netlists again (signoff/pending, boundary_cells_layout), and the input bridges of the co-simulation have the two thresholds. The perturbation runs in doc/crossings.md were made again after this change.

@@ -1,4 +1,4 @@
-# Gain error above its 0.3% target
+# Gain error above its 0.3% target, designed out by late weights
 
 ## What failed
 
@@ -42,9 +42,25 @@ Scratch extractions of the array with one change each (`signoff extract` on buil
 
 The dummies are not the cause. Magic's extraction takes the MIM as a hole in the Metal5 plane, so TopMetal1 fringe over a MIM reaches the substrate (array_cp_over_budget.md), and a lone unit with its own contact metal extracts 0.32 fF from its top plate to the substrate. A silicon measurement or a field solver would be needed to say how much of the 32.7 fF is real; we have neither, so the extracted figure stands.
 
-## Not yet tried
+## Attempt 2: late weights, with the comparator on the late node
 
-- Less capacitance at the sampling instant. The comparator input could join the top plate through a small switch after sampling, which would save at most its 7.4 fF (0.1% at fast_hot) less the switch's own junction. The gate's out diffusion could be drawn smaller. Both change blocks that have just been drawn.
-- Up to 0.4 unit taken into the upper bits, which the plan caps by its DNL cost.
+Capacitance added to a bit is charged to the input at the sampling instant as well, so it raises C_samp as much as the weights and absorbs no gain (R5-2). The weight has to join after the sampling instant. Each side now has a late node in its own leaf, late_join: 1, 1/2 and 1/4 of a unit and the smallest legal MIM (1.145 um square, 0.135 unit) on bottom plates driven with bits 8 to 5, and the comparator's input. A PMOS holds it at avdd while tracking, and a transmission gate joins it to the top plate one inverter delay pair (0.3 to 1 ns) after track falls. Its charge at avdd is the same on both sides, so it shifts the common mode by about 3 mV and leaves every code threshold at vref x (sum of the signed weights) / C_samp.
 
-The row gain_error stays on the pending list with these figures.
+The gain row now compares C_samp with the full-scale weight, main and late weights of bits 8 to 0 taken through the join gates, scaled to 512 units: |C_samp / (W_fs x 512/511) - 1| (C-1). `topplate_cap` forces the late block's track_d high to get C_samp with the join gates open, as at the sampling instant, and moves vref with the late node joined to get W_fs.
+
+`signoff sim signoff/ortolan_slot.toml topplate_cap` with every leaf drawn (late_join and the mended comparator included), side p at 0.6 V:
+
+| part (fF) | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|
+| C_samp | 8405.6 | 9192.0 | 9187.1 | 7622.7 |
+| late weights of bits 8 to 5, through the join gates | 31.3 | 34.2 | 34.2 | 28.5 |
+| join gates' top side | 0.79 | 0.81 | 0.80 | 0.77 |
+| gain error, signed | +0.031% | -0.037% | -0.038% | +0.097% |
+
+The comparator's 7.4 fF left C_samp, and the join gates put back 0.8 fF. The row holds within its 0.3% and within the 0.2% stretch at every corner, and the four slots near the ends convert exactly at fast_hot and at the three crossings (doc/crossings.md). The converter's CI figures are in the datasheet.
+
+KLayout-PEX's 2.5D engine (`make kpex`) puts 49.4 fF on the array's top plate against Magic's 32.7 fF, 16.7 fF more. On that extraction the gain error would be about 0.2% higher: about +0.23% at tt, +0.14% at the slow corners and +0.32% at fast_hot. Magic's extraction is the sign-off's, and the spread between the two is the extraction's uncertainty. We have no silicon or field-solver figure to settle it.
+
+## Not tried
+
+- Less capacitance at the sampling instant (the gate's out diffusion and the array's straps) was not needed after attempt 2.
