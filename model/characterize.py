@@ -22,7 +22,10 @@ import worst_case  # noqa: E402
 SAR_CORE = os.path.join(ROOT, "spice", "sar_core.spice")
 SLOTS4_DECK = os.path.join(ROOT, "benches", "slots4.sp")
 
-GATE_V = tuple(round(0.10 + 0.05 * k, 2) for k in range(21))
+# 21 points over 0.15 to 1.05 V, a little beyond the input range and its overrange. A held point at
+# 0.1 and 1.1 V had no operating point at fast_hot once the late block joined the core.
+GATE_STEP = 0.045
+GATE_V = tuple(round(0.15 + GATE_STEP * k, 3) for k in range(21))
 INPUT_CM = 0.6           # mixer common mode; the held sweep keeps the two inputs symmetric about it
 R_SOURCE = 5000.0
 BITS = 9
@@ -231,11 +234,11 @@ voffset_n out_n mid dc 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vin {first} {last} 0.05
+dc vin {first} {last} {GATE_STEP}
 wrdata ron_plus.txt i(voffset_p) i(voffset_n)
 alter voffset_p dc = -1m
 alter voffset_n dc = -1m
-dc vin {first} {last} 0.05
+dc vin {first} {last} {GATE_STEP}
 wrdata ron_minus.txt i(voffset_p) i(voffset_n)
 quit
 .endc"""
@@ -273,7 +276,7 @@ HOLD_DRIFT = 20e-6       # largest change between the two reads of a settled pla
 
 def held_pairs():
     """Inputs of both sides in each run, differential about 0.6 V as in the converter."""
-    return [(level, round(2 * INPUT_CM - level, 2)) for level in GATE_V]
+    return [(level, round(2 * INPUT_CM - level, 3)) for level in GATE_V]
 
 
 def held_deck(max_step_ns=10):

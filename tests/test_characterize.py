@@ -158,12 +158,13 @@ def held_rows(error_p, error_n, drift=None):
 def test_held_known_answer():
     rows = held_rows(lambda v: -500e-6 + 400e-6 * v, lambda v: -100e-6 - 200e-6 * v)
     held_p, held_n, drift = ch.held_errors(rows)
-    assert held_p[0] == pytest.approx(-460e-6) and held_p[-1] == pytest.approx(-60e-6)
-    assert held_n[0] == pytest.approx(-120e-6) and held_n[-1] == pytest.approx(-320e-6)
+    # the table runs from 0.15 V to 1.05 V
+    assert held_p[0] == pytest.approx(-440e-6) and held_p[-1] == pytest.approx(-80e-6)
+    assert held_n[0] == pytest.approx(-130e-6) and held_n[-1] == pytest.approx(-310e-6)
     assert drift == pytest.approx(0.1e-6)
 
 
-@pytest.mark.parametrize("drift, worst", [({0.1: 3.0, 1.1: 1.0}, 3.0), ({0.1: 3.0, 1.1: 5.0}, 5.0)])
+@pytest.mark.parametrize("drift, worst", [({0.15: 3.0, 1.05: 1.0}, 3.0), ({0.15: 3.0, 1.05: 5.0}, 5.0)])
 def test_held_drift_worst_in_both_orders(drift, worst):
     rows = held_rows(lambda v: 0.0, lambda v: 0.0, drift)
     assert ch.held_errors(rows)[2] == pytest.approx(worst * 1e-6)
