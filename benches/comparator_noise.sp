@@ -15,6 +15,9 @@ vdvdd dvdd 0 {vdd}
 * Starts high so that the first operating point is the reset state, not a metastable latch.
 vclk ck 0 pulse({hold > 0.5 ? 0 : vdd} 0 100n 1n 1n 207.35n 416.7n)
 xclkbuf clk ck dvdd dvdd 0 sg13g2_nand2b_2
+* The comparator clock wire as sar_core estimates it. With only the internal buffer's gate
+* on it, a strobe once left the solver no step.
+xwire_clk clk 0 cparasitic c=5f
 
 * INPUTS
 * Top plate of the converter behind the mixer resistance. The resistors are noiseless

@@ -9,6 +9,9 @@ vdvdd dvdd 0 {vdd}
 * Starts high (reset) and strobes once at 100 ns.
 vclk ck 0 pulse({vdd} 0 100n 1n 1n 207.35n 416.7n)
 xclkbuf clk ck dvdd 0 sg13g2_buf_2
+* The comparator clock wire as sar_core estimates it. With only the internal buffer's gate
+* on it, a strobe once left the solver no step.
+xwire_clk clk 0 cparasitic c=5f
 
 * INPUTS
 vip sp 0 {vcm + vtest/2}
