@@ -314,9 +314,8 @@ vlogic_track logic_track 0 pwl(0 {{vdd}} {edge:.1f}n {{vdd}} {edge + 0.2:.1f}n 0
 xbuffer_track track logic_track dvdd dvdd 0 sg13g2_nand2b_2
 xbuffer_clock cmp_clk dvdd dvdd dvdd 0 sg13g2_nand2b_2
 
-* track_d of the late block is held high, so its join gates stay open and the plates keep what
-* the sampling gates left. The model adds the join itself.
-vdelayed xcore.xlate.track_d 0 {{vdd}}
+* The late node joins each plate about a nanosecond after the edge, as in the converter, so the
+* held error holds its charge sharing too.
 
 .save v(xcore.top_p) v(xcore.top_n)
 .control

@@ -231,7 +231,8 @@ module sar_core_model (
 
   // SAMPLING
   // The gate leaves its held error, measured against input with its real load, and kT/C. The
-  // late node, held at vdd while tracking, then joins the plate and shares its charge.
+  // held error is read after the late node has joined, so it holds the join's charge sharing,
+  // (vdd - V) x c_late / c_side, as well.
   task automatic hold(input real t);
     real ktc_p, ktc_n;
     ktc_p = $sqrt(BOLTZMANN * (temp_c + 273.15) / c_samp_p);
@@ -245,8 +246,6 @@ module sar_core_model (
       anchor_p += ktc_p * gaussian();
       anchor_n += ktc_n * gaussian();
     end
-    anchor_p += c_late_p / c_side_p * (vdd - anchor_p);
-    anchor_n += c_late_n / c_side_n * (vdd - anchor_n);
   endtask
 
   // COMPARATOR

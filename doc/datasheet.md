@@ -159,11 +159,11 @@ The Walden figure of merit, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02, 
 The chip-level model is the unchanged sar_ctrl around a real-number SystemVerilog model of the analog core with the ports of sar_core (`model/sar_core_model.sv`, `model/ortolan_slot_model.sv`). Its equations are these:
 
 - Each top plate tracks through the 5 kohm source and its gate, tau(v) = (5 kohm + Ron(v)) x C, with Ron swept against input voltage.
-- At the sampling edge the held error of the gate, swept against input with its real top-plate load, and kT/C noise of the sampled capacitance are added. The late node then joins at avdd: V += C_late / C_side x (vdd - V).
+- At the sampling edge the held error, swept against input with the real top-plate load and read after the late node has joined (so it holds the join's charge sharing, (vdd - V) x C_late / C_side), and kT/C noise of the sampled capacitance are added.
 - Each switched bottom plate settles with the driver's time constant and moves both top plates through the bit weights (main and late, the late ones taken through the join gates), the cross couplings and the coupling Cpn of the extracted array, against each side's whole capacitance with its parasitic and its late node.
 - The comparator decides on the differential less its offset at the present common mode (interpolated over 0.6, 0.4, 0.3 and 0.2 V) plus seeded noise of the .noise estimate's sigma. Its delay grows with the log of a small input, and a decision later than the next reset is lost.
 
-`model/characterize.py` measures every parameter at the corner and seed of the run (Ron, held error with the join gates held open, capacitance matrix of the array, late weights through the join gates, top-plate capacitance sampled and joined, driver settling, comparator offsets through the join gates, noise and delay). It takes about a minute of one core. The model then runs in Verilator, about 5 s for a record of 4096 samples an antenna.
+`model/characterize.py` measures every parameter at the corner and seed of the run (Ron, held error with the late node joined, capacitance matrix of the array, late weights through the join gates, top-plate capacitance sampled and joined, driver settling, comparator offsets through the join gates, noise and delay). It takes about a minute of one core. The model then runs in Verilator, about 5 s for a record of 4096 samples an antenna.
 
 Where the SNDR goes: the model bench prints the worst antenna's SNDR with each error term switched off in turn (CI run, model bench, dB).
 
