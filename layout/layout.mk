@@ -16,13 +16,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # The drawn gate's own extraction, which the converter's benches simulate: signoff's reader has no
 # kind for the kit's isolbox, and Magic writes none, so the box is taken from the schematic.
-$(BUILD)/layout/sample_tg_pex.spice: $(BUILD)/layout/sample_tg.gds layout/sample_tg_pex.tcl $(BUILD)/xschem/sample_tg.spice
+$(BUILD)/layout/sample_tg_pex.spice: $(BUILD)/layout/sample_tg.gds layout/sample_tg_pex.tcl layout/sort_caps.py $(BUILD)/xschem/sample_tg.spice
 	@mkdir -p $(BUILD)/layout/sample_tg_pex
 	cd $(BUILD)/layout/sample_tg_pex && LAYOUT_GDS=$(abspath $<) PEX_SPICE=raw.spice \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/sample_tg_pex.tcl) > pex.log 2>&1
 	@grep -q '^XDISO ' $(BUILD)/xschem/sample_tg.spice || { echo "no isolbox in the schematic of sample_tg"; exit 1; }
 	{ echo "* sample_tg: Magic's flat extraction of $<, with the schematic's isolbox (made by layout/layout.mk)"; \
-	  sed -e 's/^\.subckt sample_tg_flat /.subckt sample_tg /' -e '/^\.ends/d' $(BUILD)/layout/sample_tg_pex/raw.spice; \
+	  sed -e 's/^\.subckt sample_tg_flat /.subckt sample_tg /' -e '/^\.ends/d' $(BUILD)/layout/sample_tg_pex/raw.spice | python3 layout/sort_caps.py; \
 	  grep '^XDISO ' $(BUILD)/xschem/sample_tg.spice; echo .ends; } > $@
 	@test $$(grep -c ' sg13_lv_[np]mos ' $@) -eq 11 || { echo "$@ holds no 11 transistors"; rm -f $@; exit 1; }
 
