@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1, R4-2, B-1, B-5, B-m1, B-m3; R4-3, B-2 to B-4 and B-m2 belong to the modes and the logic's power, which are not built yet). A fifth took the drawn leaves, ran a clean clone on another host, held-out four-slot sets and a second extraction, and read the plan for convergence and gain by late weights (R5-1 to R5-5, C-1, C-3, C-4, C-m1 to C-m3; C-2 and C-m4 belong to the assembled core and the reference buffer, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
 
-Results name their bench. Unless a seed or another netlist is named, the rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
+Results name their bench. The rows R5-1 to C-m3, and the updated results of R4-1, R4-2, B-1 and B-m3, come from the clean-clone CI run of commit aeb6cc3, with every leaf drawn, the late_join leaf among them, and the boundary stdcells from the kit's SPICE netlists. Unless a seed or another netlist is named, the other rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
 
 .. list-table::
    :header-rows: 1
@@ -152,18 +152,18 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
    * - R4-1
      - Four slots near both ends of the range read 3 LSB off at tt and both slow corners and 4 LSB off at fast_hot and at ff, 1.08 V, 85 C on the extracted array. The cause is the gain error of top-plate sampling, (C_samp - 512 Cu) / 512 Cu of 0.54 to 0.67%.
      - serious
-     - ``topplate_cap`` now prints C_samp by contributor, and the gain error is a row of its own (0.3%, 0.2% stretch). The terminating unit has left the array and its place is a dummy (attempt 1, -0.195%). The other two candidates are not yet tried, so the row is pending (doc/failures/gain_error_over_target.md).
-     - ``topplate_cap`` with every leaf drawn: gain error 0.49 / 0.43 / 0.42 / 0.56% (tt / slow_hot / slow_cold / fast_hot). At fast_hot C_samp is 511 units and 32.7 fF of array wiring, 15.2 fF of gate, 7.4 fF of comparator input and 2.2 fF of estimated wires. ``slots4_ends`` (codes 1011, 12, 541, 482), a row at every corner: 2 / 2 / 2 / 3 LSB, converted gain error 0.40 / 0.40 / 0.40 / 0.60% and offset error 0 LSB at every corner. ``slots4``: 2 / 2 / 2 / 3 LSB. 728 s of one core for the four runs of slots4_ends, 189 s at most.
+     - ``topplate_cap`` prints C_samp by contributor, and the gain error is a row of its own (0.3%, 0.2% stretch). The terminating unit left the array (attempt 1, -0.195%), then the late weights designed the rest out (attempt 2, R5-2, doc/failures/gain_error_over_target.md).
+     - ``topplate_cap`` with every leaf drawn and the late weights (R5-2): gain error 0.049 / 0.020 / 0.021 / 0.120% (tt / slow_hot / slow_cold / fast_hot). Before them: 0.49 / 0.43 / 0.42 / 0.56%. ``slots4_ends`` (codes 1011, 12, 541, 482): 0 / 0 / 0 / 0 LSB. ``slots4``: 0 / 1 / 1 / 0 LSB.
    * - R4-2
      - +0.85 V and -0.85 V slots, each followed by a slot half an LSB from zero, stop at ff, 1.32 V, -40 C with wcs passives at 38.0 us, timestep too small at the comparator's tail.
      - serious
-     - Cause: both stops fall on a c3 edge, where the comparator resets after a latched decision while its tail floats, held only by the leakage of the tail switch and its keeper. No circuit change yet: a tail pulled to avss in reset would cost about 38 ns of decision time at slow_cold. Open in signoff/pending (comparator_tail_reset).
-     - ``overrange``, a row at every corner: 1023, 512, 0, 511 at all four (725 s of one core, 190 s at most). Once outside CI (doc/crossings.md): the same codes at ff, 1.08 V, 85 C and at ss against bcs; at ff, 1.32 V, -40 C with wcs it runs to its end without the terminating unit on the schematic leaves, and stops at 3.02 us at the comparator's clock net with every leaf drawn.
+     - Mended with R5-1: a keeper of tens of nA on the tail, the comparator clocked through a slow buffer, and its inputs on the late node, held at avdd while tracking.
+     - ``overrange``, a row at every corner: 1023, 512, 0, 511 at all four. ``make perturbation``: overrange reaches its end with those codes at fast_hot and the three crossings, perturbed both ways (doc/crossings.md). comparator_tail_reset has left the pending list.
    * - B-1
      - Absorbing a unit of parasitic in the upper bits widens every code below a 64-code boundary by about 63/64 LSB.
      - serious
-     - Capped near 0.4 unit, and not used yet. The terminating unit's removal has no DNL cost, because that unit never switched.
-     - ``dac_weights`` over 16 seeds on the array with 511 units a side: array_dnl 0.09 to 0.20 LSB at tt. ``model_dnl`` over 16 seeds with every leaf drawn: largest DNL 0.47 LSB, largest INL 0.35 LSB.
+     - Superseded by R5-2: capacitance added to the upper bits absorbs no gain, so it was never used. The late weights widen transitions by about 1/8 LSB. The terminating unit's removal has no DNL cost, because that unit never switched.
+     - ``dac_weights`` over 16 seeds on the array with 511 units a side: array_dnl 0.09 to 0.20 LSB at tt. ``model_dnl`` over 16 seeds with every leaf drawn and the late weights: largest DNL 0.49 LSB.
    * - B-5
      - A larger unit against the memory budget leaves no room, and the flatness is 28.5 of 30 ns at slow_cold.
      - serious
@@ -178,23 +178,22 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
      - The plan gave no time for the new runs against CI's budget.
      - minor
      - Each new run is timed, and CI stays under 45 minutes.
-     - Per bench of one core, from the CI run: slots4_ends 728 s and overrange 725 s over their four corners; the leaves' own configurations 5 to 15 s of wall time each (comparator_offset 39 s, pullup_tau 18 s, sample_tg_injection 8 s and load_imbalance 1 s of benches). CI took 1948 s of wall time on 8 cores.
-
+     - In the clean-clone CI run of commit aeb6cc3: the late_join configuration about 10 s of wall time, topplate_cap 14 s of one core over its four corners, slots4_ends 713 s and overrange 731 s over their four corners (190 s at most a corner). Outside CI: ``make perturbation`` 17.6 minutes on 8 cores for its 32 runs, ``make kpex`` about 100 s. CI took 1727 s of wall time.
    * - R5-1
      - A clean clone on another host ends SIGNOFF FAIL: slots4_ends at fast_hot stops at 11.77 us at xadc.xcore.outp and overrange at 18.02 us at outn, while the same commit passed on the host that landed it. At ff, 1.32 V, -40 C with wcs passives four-slot runs stop within 3.0 to 4.3 us at cmp_clk_a or outn.
      - serious
      - The comparator's tail has a keeper of tens of nA (thick-oxide PMOS, W/L 0.3/30 um, gate on avss) and its tail switch and reset devices are clocked through two inverters of W/L 0.3/0.5 um, whose edges are a few hundred ps. Scratch runs showed the drawn comparator's node capacitance and the boundary cell's 20 ps clock edge to be the cause, and the keeper alone not enough (doc/failures/comparator_reset_convergence.md). Landed with the comparator on the late node (C-4).
-     - ``make perturbation`` on the committed circuit before the change: all eight runs at ff, 1.32 V, -40 C, wcs stop, between 3.0 and 28.4 us. After it: 32 of 32 runs reach their end (doc/crossings.md). In CI: @CI_ROBUST@
+     - ``make perturbation`` on the committed circuit before the change: all eight runs at ff, 1.32 V, -40 C, wcs stop, between 3.0 and 28.4 us. After it: 32 of 32 runs reach their end (doc/crossings.md). In CI: slots4, slots4_ends and overrange run to their end at the four locked corners and at ff, 1.08 V, 85 C (four_slots_low_supply) in the clean-clone CI run of commit aeb6cc3. Two clean-clone runs before it stopped slots4_ends at slow_cold (41.6 us, then 32.9 us at the gate's isolbox), each time on another order of the gate's extracted capacitors; the extraction now writes them in one fixed order, and doc/failures/comparator_reset_convergence.md has both cases.
    * - R5-2
      - Capacitance added to the upper bits is charged to the input at sampling too, so it absorbs no gain: 1, 1/2, 1/4 and 1/8 unit on bits 8 to 5 take an ideal converter from 0.488% to 0.461% only.
      - serious
      - The same capacitors sit on a late node a side (leaf late_join), held at avdd while tracking and joined to the top plate after the sampling instant, with the comparator's input on it. B-1's cap of 0.4 unit no longer applies.
-     - ``topplate_cap`` with every leaf drawn: gain error +0.031 / -0.037 / -0.038 / +0.097% (tt / slow_hot / slow_cold / fast_hot), within the 0.3% row and the 0.2% stretch. ``model_dnl`` over 16 seeds with the late weights: @CI_DNL@
+     - ``topplate_cap`` with every leaf drawn: gain error +0.031 / -0.037 / -0.038 / +0.097% (tt / slow_hot / slow_cold / fast_hot), within the 0.3% row and the 0.2% stretch. ``model_dnl`` over 16 seeds with the late weights: largest DNL 0.49 LSB (0.9 LSB limit, 0.47 before).
    * - R5-3
      - Two held-out sets of four slots near both ends read 3 LSB off at fast_hot and at ff, 1.08 V, 85 C, the row's limit.
      - serious
      - R5-2.
-     - ``slots4_ends`` (codes 1011, 12, 541, 482) with its 1 LSB stretch row beside the 3 LSB row: @CI_ENDS@ At fast_hot and the three crossings ``make perturbation`` reads 1011, 12, 541, 482 exactly.
+     - ``slots4_ends`` (codes 1011, 12, 541, 482) with its 1 LSB stretch row beside the 3 LSB row: 0 / 0 / 0 / 0 LSB (tt / slow_hot / slow_cold / fast_hot), so the 1 LSB stretch holds too. At fast_hot and the three crossings ``make perturbation`` reads 1011, 12, 541, 482 exactly.
    * - R5-4
      - KLayout-PEX's 2.5D engine puts the drawn array's top plate at 49.4 fF to ground against Magic's 32.7 fF, about 0.2% more gain error at fast_hot, unknown to the datasheet.
      - minor
@@ -209,7 +208,7 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
      - With late weights the gain row, (C_samp - 512 Cu) / 512 Cu, cannot see the correction.
      - serious
      - The row is |C_samp / (W_fs x 512/511) - 1|, with W_fs the full-scale weight, main and late weights of bits 8 to 0, taken through the join gates in sar_core. The converted figure from the end codes of slots4_ends stays beside it.
-     - ``topplate_cap`` prints C_samp, W_fs, the late weights, the join gates' top side and the late node at every corner (R5-2). ``slots4_ends``: converted gain error @CI_CONV@
+     - ``topplate_cap`` prints C_samp, W_fs, the late weights, the join gates' top side and the late node at every corner (R5-2). ``slots4_ends``: converted gain error 0 / 0 / 0 / 0% and offset error 0 / 0 / 0 / 0 LSB.
    * - C-3
      - "Same codes" under perturbation judges accuracy, not convergence, because kept inputs can lie within microvolts of a transition.
      - serious
@@ -219,7 +218,7 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
      - Each way of defining the tail meets a row: to avss costs decision time, to avdd tens of uA, a keeper of uA adds C_samp through the pair.
      - serious
      - The comparator moved onto the late node, held at avdd while tracking, so the pair is off then and its gate is not charged to the input, with a keeper of 23 to 101 nA. Landed in the same change as the late node.
-     - ``decision`` at slow_cold: @CI_DEC@ ``topplate_cap`` at fast_hot: +0.097% (C-1). ``slots4_ends`` at fast_hot: @CI_ENDS_FH@
+     - ``decision`` at slow_cold: 140.1 ns against 150 ns (139.3 ns before), the keeper's current and the clock buffer's 0.4 to 0.7 ns delay taken together. ``topplate_cap`` at fast_hot: +0.097% (C-1). ``slots4_ends`` at fast_hot: 0 LSB.
    * - C-m1
      - An exact eighth unit is under MIM.a and MIM.f.
      - minor
@@ -229,7 +228,7 @@ Results name their bench. Unless a seed or another netlist is named, the rows R4
      - The join gate puts junction on the top plate, and kickback at the strobe passes it.
      - minor
      - Offset against common mode is characterized through the join gates, in ``offset_cm`` and in the model's characterization.
-     - ``offset_cm`` at ten seeds with the comparator on the late node: @CI_OSCM@
+     - ``offset_cm`` at ten seeds with the comparator on the late node: sigma of the drift 0.74 mV with join gates of 0.3 um and 0.23 mV with 1.2 um gates on the schematic (10 seeds each); with the drawn 1.2 um gates 0.46 mV, over the 0.39 mV stretch budget and in signoff/pending.
    * - C-m3
      - Join and hold controls as new outputs of sar_ctrl would float until d_cosim's first event (R3-1).
      - minor

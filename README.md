@@ -34,25 +34,25 @@ A conversion takes 12 clock cycles, two of them tracking. A dwell is one blankin
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, the drawn blocks and the curves. The summary below comes from one run of `.ci/run` in a fresh clone (`signoff run` on every configuration, 1948 s of wall time on 8 cores). "Extracted leaves" means every analog leaf drawn in Magic and simulated from its extraction (the sampling gate from the project's own extraction, see the pending list), with estimated wire loads on the nets between the leaves. "Extracted block" is a leaf alone in its own configuration. Model rows are figures of the real-number model, characterized on the extracted leaves at the same corner and seed. The converter's configuration ended SIGNOFF OPEN, because its gain error row is on the pending list; the comparator, cdac_driver, sr_latch and cdac configurations ended SIGNOFF PASS, and sample_tg's SIGNOFF OPEN on its LVS (a tool row).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, the drawn blocks and the curves. The summary below comes from one run of `.ci/run` in a fresh clone of commit aeb6cc3 (`signoff run` on every configuration, 1727 s of wall time on 8 cores). "Extracted leaves" means every analog leaf drawn in Magic and simulated from its extraction (the sampling gate from the project's own extraction, see the pending list), with estimated wire loads on the nets between the leaves and the boundary stdcells from the kit's SPICE netlists. "Extracted block" is a leaf alone in its own configuration. Model rows are figures of the real-number model, characterized on the extracted leaves at the same corner and seed.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|---|
-| four-slot code error (codes 961, 67, 602, 381) | 3 LSB | 2 | 2 | 2 | 3 | slots4, extracted leaves |
-| four-slot code error, ff at 1.08 V and 85 C | 3 LSB | | | | 2 | slots4, extracted leaves |
-| four-slot code error near the ends (codes 1011, 12, 541, 482) | 3 LSB | 2 | 2 | 2 | 3 | slots4_ends, extracted leaves |
+| four-slot code error (codes 961, 67, 602, 381) | 3 LSB | 0 | 1 | 1 | 0 | slots4, extracted leaves |
+| four-slot code error, ff at 1.08 V and 85 C | 3 LSB | | | | 0 | slots4, extracted leaves |
+| four-slot code error near the ends (codes 1011, 12, 541, 482) | 3 LSB (1 stretch) | 0 | 0 | 0 | 0 | slots4_ends, extracted leaves |
 | overrange then zero (+0.85 V, +0.78 mV, -0.85 V, -0.78 mV) | 3 LSB | 0 | 0 | 0 | 0 | overrange, extracted leaves |
 | tag and sequence errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4, extracted leaves |
-| slot memory | 0.78 mV | 0.0002 | 0.0040 | 0.0153 | 0.0004 | memory, extracted leaves |
-| analog power (avdd and vref) | 5 uW | 1.24 | | | | slots4, extracted leaves |
-| comparator noise at 0.2 V, an estimate from .noise | 0.6 mV rms | 0.28 | 0.29 | 0.19 | 0.36 | comparator_noise, extracted comparator |
-| largest DNL, 16 seeds | 0.9 LSB | 0.47 | | | | model_dnl, model |
-| SNDR of the worst antenna, 10.004 kHz at -1 dBFS | 54 dB (56 stretch) | 59.25 | 59.10 | 59.34 | 58.38 | model, model |
-| model against transistors, four-slot codes | 2 LSB | 1 | 0 | 0 | 0 | model, model and extracted leaves |
-| gain error, C_samp beyond 512 units | 0.3% (0.2 stretch), pending | 0.49 | 0.43 | 0.42 | 0.56 | topplate_cap, extracted leaves |
-| gain and offset error from the end codes (stretch) | 0.3%, 4 LSB | 0.40, 0 | 0.40, 0 | 0.40, 0 | 0.60, 0 | slots4_ends, extracted leaves |
-| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 2.92 | | | | offset, extracted leaves |
-| first decision, 0.4 mV after the opposite decision | 150 ns | 31.5 | 78.0 | 139.3 | 18.3 | decision, extracted comparator and latch |
+| slot memory | 0.78 mV | 0.00004 | 0.0038 | 0.0151 | 0.00002 | memory, extracted leaves |
+| analog power (avdd and vref) | 5 uW | 1.38 | | | | slots4, extracted leaves |
+| comparator noise at 0.2 V, an estimate from .noise | 0.6 mV rms | 0.27 | 0.28 | 0.19 | 0.35 | comparator_noise, extracted comparator |
+| largest DNL, 16 seeds | 0.9 LSB | 0.49 | | | | model_dnl, model |
+| SNDR of the worst antenna, 10.004 kHz at -1 dBFS | 54 dB (56 stretch) | 58.76 | 58.69 | 58.87 | 58.06 | model, model |
+| model against transistors, four-slot codes | 2 LSB | 0 | 1 | 1 | 0 | model, model and extracted leaves |
+| gain error, C_samp against the full-scale weight | 0.3% (0.2 stretch) | 0.049 | 0.020 | 0.021 | 0.120 | topplate_cap, extracted leaves |
+| gain and offset error from the end codes (stretch) | 0.3%, 4 LSB | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4_ends, extracted leaves |
+| converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 4.36 | | | | offset, extracted leaves |
+| first decision, 0.4 mV after the opposite decision | 150 ns | 32.2 | 79.3 | 140.1 | 18.9 | decision, extracted comparator and latch |
 | logic bench failures | 0 | 0 of 5625 checks | | | | rtl_bench, model |
 | unknown outputs after reset, 27 release phases | 0 | 0 | | | | rtl_reset, RTL and routed netlist |
 | setup and hold slack, 5% derate | 0 ns | slow 9.61 and 0.38, fast 9.84 and 0.13 | | | | flow, routed sar_ctrl |
@@ -63,14 +63,15 @@ The drawn leaves alone, each in its own configuration of kind analog (extracted 
 | block | area | DRC, LVS | own row, limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
 | cdac | 31,797 um2 | 0 errors, 1022 units match | array_dnl, 0.9 LSB, 16 seeds | 0.20 worst | | | |
-| comparator | 942 um2 | 0 errors, match | systematic offset, 0.39 mV | 0.118 | 0.099 | 0.048 | 0.190 |
+| comparator | 1,126 um2 | 0 errors, match | systematic offset, 0.39 mV | 0.113 | 0.090 | 0.044 | 0.188 |
 | sample_tg | 98 um2 | 0 errors, LVS open (isolbox) | injection of two gates, 0.3 LSB | 0.120 | 0.039 | 0.050 | 0.225 |
-| cdac_driver | 1,212 um2 | 0 errors, match | bit-8 pull-up tau, 15 ns | 8.21 | 12.11 | 14.05 | 5.08 |
+| cdac_driver | 1,212 um2 | 0 errors, match | bit-8 pull-up tau, 15 ns | 8.22 | 12.11 | 14.05 | 5.08 |
 | sr_latch | 155 um2 | 0 errors, match | input load imbalance, 5% | 0.0001 | 0.0002 | 0.00001 | 0.0001 |
+| late_join | 464 um2 | 0 errors, match | join gates' top side, 3.5 fF | 2.30 | 2.38 | 2.35 | 2.24 |
 
 The planted faults are caught: the sampling PMOS driven by track, drawn alike in the gate's schematic and layout, fails slot_memory; half of the comparator's input device M1 with its drain on the tail, in the comparator's layout, fails dnl; bits 6 and 7 exchanged in the array fail LVS of cdac; one half of a latch NMOS gated by the wrong output fails LVS of comparator; and the tag taken from ant_en at the output edge fails logic_bench.
 
-The gain error (0.42% to 0.56% against 0.3%) is still open, after one of the plan's three candidates (the terminating unit out of the array). It leaves the near-end four-slot row at exactly 3 LSB at fast_hot. The pending list also holds the array's share of it, the sampling gate's LVS, which signoff cannot run on the kit's isolbox, and the comparator's floating tail, which stops the overrange run at ff, 1.32 V, -40 C with wcs passives (R4-2). Runs at the crossings of supply, temperature and passives are in `doc/crossings.md`.
+The late weights design the gain error out: -0.02% to +0.12% against 0.3% on Magic's extraction, which is the sign-off's. KLayout-PEX's 2.5D engine (`make kpex`) puts 16.7 fF more on the array's top plate, which would read about 0.2% higher, 0.32% at fast_hot (doc/failures/gain_error_over_target.md). The converter runs to its end at the fast corners and the three crossings with the solver's tolerance moved both ways and the clock shifted by 5 ps (`make perturbation`, doc/crossings.md). The pending list holds the array's top-plate budget, the sampling gate's LVS (signoff cannot read the kit's isolbox), the boundary stdcells' layouts, two stretch figures of the comparator's offset, and the work that is not built yet (modes, logic power, the assembled core, eight antennas, the reference buffer).
 
 ![four slots at tt](doc/slots4_tt.png)
 

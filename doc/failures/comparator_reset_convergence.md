@@ -42,3 +42,7 @@ The first clean-clone CI run after the fix stopped slots4_ends at slow_cold at 4
 | the logic's input bridges reading 30% and 70% of vdd instead of one threshold at 50% | runs to its end |
 
 Both are kept: the boundary stdcells simulate from the kit's SPICE netlists again (signoff/pending, boundary_cells_layout), and the input bridges of the co-simulation have the two thresholds. The perturbation runs in doc/crossings.md were made again after this change.
+
+## A third stop, and one order for the gate's capacitors
+
+The next clean-clone run stopped slots4_ends at slow_cold again, at 32.90 us at the sampling gate's isolbox diode (xdiso.xdpwdnw), the trouble spot of isolbox_model_timestep.md, once more on another order of the gate's extracted capacitors. The gate's extraction now passes through layout/sort_caps.py, which writes the capacitors in one fixed order, so a run no longer depends on the order Magic happened to write. With that order slots4, slots4_ends, overrange and memory run to their end at slow_cold. The isolbox model's fragility itself is not mended: a change to the circuit around the gate can bring the stop back, and the body node is the first place to look.
