@@ -17,6 +17,13 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 800n 0 801n {vdd})
 rrst rst_source rst_n 50
 
+* MODE
+* Running, four antennas, static from the start.
+ven en_source 0 {vdd}
+ren en_source en 50
+vcount1 ant_count1 0 0
+vcount0 ant_count0 0 0
+
 * MIXER
 * One level per antenna, selected by the converter's own enables, behind 5 kohm a side.
 bmixp mixer_p 0 v = {vcm} + 0.5*(diff0*v(ant_en0) + diff1*v(ant_en1) + diff2*v(ant_en2) + diff3*v(ant_en3))/{vdd}
@@ -25,7 +32,7 @@ rmixp mixer_p vinp 5k
 rmixn mixer_n vinn 5k
 
 * CONVERTER
-xadc vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 tag1 tag0 ant_en3 ant_en2 ant_en1 ant_en0 valid avdd dvdd 0 0 ortolan_slot
+xadc vinp vinn vref clk rst_n en ant_count1 ant_count0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 tag1 tag0 ant_en3 ant_en2 ant_en1 ant_en0 valid avdd dvdd 0 0 ortolan_slot
 
 * OUTPUT LOADS
 cload_code9 code9 0 5f

@@ -39,6 +39,17 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n] -to [all_registers -async_pins]
 set_false_path -hold -from [get_ports rst_n]
 
+# MODE INPUTS
+# ant_count comes from the chip's logic on the same clock and is read at a rising edge, so it is
+# timed like any synchronous input launched half a period earlier. en is asynchronous and retimed
+# by its own two-flop synchronizer, so only its route to the first stage is bounded.
+set_input_delay -clock clk -max 208 [get_ports {ant_count[*]}]
+set_input_delay -clock clk -min 0 [get_ports {ant_count[*]}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {en ant_count[*]}]
+set_input_delay -clock clk 0 [get_ports en]
+set_max_delay 10 -ignore_clock_latency -from [get_ports en] -to [get_pins -hierarchical en_sync*/D]
+set_false_path -hold -from [get_ports en]
+
 # DAC CONTROLS
 # The array settles for 190 ns (7.6 time constants of 25 ns, 0.25 LSB) before
 # the next strobe, so track, dp and dn must be out within 18 ns of the rising edge.

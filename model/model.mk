@@ -2,7 +2,7 @@
 BUILD ?= build
 MODEL_DIR := $(BUILD)/model
 MODEL_BIN := $(MODEL_DIR)/ortolan_slot_model_tb
-MODEL_SOURCES := model/ortolan_slot_model_tb.sv model/ortolan_slot_model.sv model/sar_core_model.sv rtl/sar_ctrl.sv
+MODEL_SOURCES := model/ortolan_slot_model_tb.sv model/ortolan_slot_model.sv model/sar_core_model.sv rtl/sar_ctrl.sv rtl/clock_gate.sv rtl/decision_bit.sv
 
 .PHONY: model
 

@@ -7,6 +7,8 @@ module ortolan_slot_model (
     input  real        vinn,
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
+    input  logic [1:0] ant_count,
     output logic [9:0] code,
     output logic [1:0] tag,
     output logic [3:0] ant_en,
@@ -18,17 +20,19 @@ module ortolan_slot_model (
   logic [8:0] dp, dn;
 
   sar_ctrl #(.ANTENNAS(4)) ctrl (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp    (cmp_logic),
-      .track  (track),
-      .cmp_clk(cmp_clk),
-      .dp     (dp),
-      .dn     (dn),
-      .code   (code),
-      .tag    (tag),
-      .ant_en (ant_en),
-      .valid  (valid)
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .en       (en),
+      .ant_count(ant_count),
+      .cmp      (cmp_logic),
+      .track    (track),
+      .cmp_clk  (cmp_clk),
+      .dp       (dp),
+      .dn       (dn),
+      .code     (code),
+      .tag      (tag),
+      .ant_en   (ant_en),
+      .valid    (valid)
   );
 
   // BOUNDARY CELLS

@@ -20,14 +20,16 @@ module ortolan_slot_model_tb;
   logic       valid;
 
   ortolan_slot_model dut (
-      .vinp  (vinp),
-      .vinn  (vinn),
-      .clk   (clk),
-      .rst_n (rst_n),
-      .code  (code),
-      .tag   (tag),
-      .ant_en(ant_en),
-      .valid (valid)
+      .vinp     (vinp),
+      .vinn     (vinn),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .en       (1'b1),
+      .ant_count(2'b00),
+      .code     (code),
+      .tag      (tag),
+      .ant_en   (ant_en),
+      .valid    (valid)
   );
 
   // SETTINGS

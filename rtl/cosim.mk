@@ -7,7 +7,7 @@ NGSPICE_SCRIPTS ?= /usr/local/share/ngspice/scripts
 RTL_TB_DIR := $(BUILD)/rtl_tb
 SYNTH_DIR := $(BUILD)/sar_ctrl_synth
 SG13G2_TYP_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-SAR_CTRL_RTL := rtl/sar_ctrl.sv
+SAR_CTRL_RTL := rtl/sar_ctrl.sv rtl/clock_gate.sv rtl/decision_bit.sv
 
 .PHONY: cosim rtl_tb sar_ctrl_synth
 
@@ -46,7 +46,7 @@ rtl_tb: $(SAR_CTRL_RTL) tb/sar_ctrl_tb.sv
 sar_ctrl_synth: $(SAR_CTRL_RTL)
 	mkdir -p $(SYNTH_DIR)
 	yosys -q -l $(SYNTH_DIR)/yosys.log -p "read_liberty -lib $(SG13G2_TYP_LIB); \
-	  read_slang $(SAR_CTRL_RTL) --top sar_ctrl; hierarchy -check -top sar_ctrl; synth -top sar_ctrl -flatten; \
+	  read_slang -D SYNTHESIS $(SAR_CTRL_RTL) --top sar_ctrl; hierarchy -check -top sar_ctrl; synth -top sar_ctrl -flatten; \
 	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
 	  dfflegalize -cell \$$_DFF_PN0_ 01; dfflibmap -liberty $(SG13G2_TYP_LIB); abc -liberty $(SG13G2_TYP_LIB); \
 	  opt_clean -purge; check -assert; tee -o $(SYNTH_DIR)/stat.txt stat -liberty $(SG13G2_TYP_LIB); \

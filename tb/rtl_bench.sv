@@ -23,6 +23,8 @@ module rtl_bench;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
+  logic [1:0] ant_count = 2'b00;
   real        vinp, vinn;
   logic [9:0] code;
   logic [1:0] tag;
@@ -34,6 +36,8 @@ module rtl_bench;
       .vinn  (vinn),
       .clk   (clk),
       .rst_n (rst_n),
+      .en    (en),
+      .ant_count(ant_count),
       .code  (code),
       .tag   (tag),
       .ant_en(ant_en),

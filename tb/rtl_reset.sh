@@ -41,7 +41,7 @@ value() {
 rm -f "$out"/{rtl,routed}{.vvp,.log,.compile.log} "$out/sg13g2_stdcell.v"
 
 # RTL
-run_test rtl "" "$root/rtl/sar_ctrl.sv"
+run_test rtl "" "$root/rtl/sar_ctrl.sv" "$root/rtl/clock_gate.sv" "$root/rtl/decision_bit.sv"
 
 # ROUTED NETLIST
 # The flow runs in this bench's own folder. Icarus refuses the kit's ifnone

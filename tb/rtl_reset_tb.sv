@@ -37,6 +37,8 @@ module rtl_reset_tb;
   sar_ctrl dut (
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (1'b1),
+      .ant_count(2'b00),
       .cmp    (cmp),
       .track  (track),
       .cmp_clk(cmp_clk),

@@ -23,6 +23,8 @@ module sar_ctrl_tb;
   sar_ctrl #(.ANTENNAS(4)) dut (
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (1'b1),
+      .ant_count(2'b00),
       .cmp    (cmp),
       .track  (track),
       .cmp_clk(cmp_clk),
