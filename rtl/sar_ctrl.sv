@@ -153,7 +153,8 @@ module sar_ctrl #(
   // before its blanking and kept samples whatever the inputs do between readings.
   // A change of count, or en read low, enables antenna 0 there, and the next
   // dwell starts with a blanking conversion. With one antenna the ring reloads
-  // antenna 0 at every reading, so a ring that is not one-hot recovers.
+  // antenna 0 at every reading, so a ring that is not one-hot recovers, and that
+  // reload starts a dwell with a blanking conversion like any change of the enables.
   always_comb begin
     enabled_antenna = '0;
     for (int i = ANTENNAS - 1; i >= 0; i--)
@@ -172,7 +173,7 @@ module sar_ctrl #(
     end else begin
       count_q    <= count_read;
       stop       <= !en_s;
-      blank_next <= (count_read != count_q) || (count_read != ONE);
+      blank_next <= (count_read != count_q) || (count_read != ONE) || (ant_en != ANTENNAS'(1));
       if (!en_s || count_read != count_q || count_read == ONE)
         ant_en <= ANTENNAS'(1);
       else if (count_read == TWO)

@@ -12,7 +12,8 @@ import runs  # noqa: E402
 
 SOURCES = ["tb/rtl_bench.sv", "model/ortolan_slot_model.sv", "model/sar_core_model.sv", "rtl/sar_ctrl.sv", "rtl/clock_gate.sv", "rtl/decision_bit.sv"]
 FIGURES = ("kept_codes", "lsb_cases", "code_failures", "decision_failures", "tag_failures", "sequence_failures",
-           "ring_failures", "reset_failures", "unknown_failures", "checks", "failures")
+           "ring_failures", "reset_failures", "unknown_failures", "mode_failures", "window_failures", "count_changes",
+           "standby_entries", "checks", "failures")
 
 
 def read_figures(text):

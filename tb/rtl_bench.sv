@@ -49,7 +49,7 @@ module rtl_bench;
   // CHECKS
   int checks = 0, failures = 0;
   int code_failures = 0, decision_failures = 0, tag_failures = 0, sequence_failures = 0;
-  int ring_failures = 0, reset_failures = 0, unknown_failures = 0;
+  int ring_failures = 0, reset_failures = 0, unknown_failures = 0, mode_failures = 0, window_failures = 0;
   int lsb_cases = 0;
 
   task automatic check(input bit condition, inout int kind, input string what);
@@ -121,12 +121,25 @@ module rtl_bench;
     else @(dut.track_core or ant_en or dwell_samples);
   end
 
+  // Kind of the conversion whose sample was taken last, from the reference sequence below,
+  // and the time of the last change of the enables.
+  bit      ref_sample_kept;
+  realtime enable_time = 0.0;
+
+  // A reset enables antenna 0 for as long as rst_n is held, so the first dwell after it has
+  // no window of its own to judge.
+  bit first_dwell_after_reset = 1'b1;
+
+  always @(negedge rst_n) first_dwell_after_reset = 1'b1;
+  always @(posedge valid) first_dwell_after_reset = 1'b0;
+
   // SAMPLES AND DECISIONS
   // Every falling edge of track at the core is a sample. The ten cmp values that the logic
   // registers after it make the code that this sample must give.
   int  sample_count = 0;
   real sample_value, sample_slope, sample_time;
-  int  sample_antenna, sample_in_dwell, sample_frame;
+  int  sample_antenna, sample_in_dwell, sample_frame, enabled_cycles;
+  bit  sample_kept;
   int  decision_count;
   logic [9:0] decisions;
   logic [9:0] blank_code;
@@ -140,6 +153,13 @@ module rtl_bench;
       sample_slope = in_sine(frame_at($realtime)) && sample_antenna >= 0 ? tone_slope(sample_antenna, $realtime) : 0.0;
       sample_in_dwell = dwell_samples;
       sample_frame = frame_at($realtime);
+      sample_kept = ref_sample_kept;
+      if (sample_antenna >= 0 && !first_dwell_after_reset) begin
+        enabled_cycles = int'($floor(($realtime - enable_time) / PERIOD + 0.5));
+        check(enabled_cycles >= (sample_kept ? 23 : 11), window_failures,
+              $sformatf("antenna %0d enabled %0d cycles before its %s sample", sample_antenna, enabled_cycles,
+                        sample_kept ? "kept" : "blanking"));
+      end
       dwell_samples++;
       sample_count++;
       decision_count = 0;
@@ -169,8 +189,8 @@ module rtl_bench;
     end
     if (valid === 1'b1) begin
       kept_count++;
-      check(sample_in_dwell == 1, sequence_failures,
-            $sformatf("kept code %0d comes from sample %0d of its dwell", code, sample_in_dwell));
+      check(sample_kept, sequence_failures,
+            $sformatf("kept code %0d comes from a conversion that should be blanking", code));
       check(decision_count == 10 && code === decisions, decision_failures,
             $sformatf("code %0d is not its conversion's decisions %0d", code, decisions));
       if (sample_antenna >= 0) begin
@@ -191,23 +211,130 @@ module rtl_bench;
   end
 
   bit ring_forced = 1'b0;
-  bit forcing = 1'b0;
 
   // DWELLS
-  // Each dwell between two changes of the enables holds one blanking then one kept sample.
-  bit  dwell_judged;
-
-  // The forced load itself is no dwell boundary.
+  // Samples since the enables last changed, for the stimulus, and the time of that change.
   always @(ant_en) begin
-    if (forcing) begin
-      dwell_judged = 1'b0;
+    dwell_samples = 0;
+    enable_time = $realtime;
+  end
+
+  // REFERENCE SEQUENCE
+  // The expected track, valid and enables edge by edge, from the rules of the modes: ant_count
+  // and en are read at the c3 edge of a kept conversion, en and the reset release through two
+  // synchronizing stages each. Only the bench's own inputs feed it.
+  bit   sync_reset[2], sync_en[2];
+  int   ref_cycle = -1;                      // -1 stopped
+  bit   ref_kept, ref_stop, ref_blank_next, ref_valid, ref_track = 1'b1;
+  int   ref_count = 4, ref_antenna = 0;
+  bit   ref_ring_unknown = 1'b0;             // the ring was forced, so its enables are not judged
+  int   readings = 0, count_changes = 0, standby_entries = 0, standby_exits = 0, ref_kept_codes = 0;
+  event reading_edge;
+
+  function automatic int count_of(input logic [1:0] value);
+    case (value)
+      2'b01:   return 2;
+      2'b10:   return 1;
+      default: return 4;
+    endcase
+  endfunction
+
+  always @(posedge clk or negedge rst_n) begin
+    bit running, en_seen;
+    int next_count;
+    if (!rst_n) begin
+      sync_reset = '{1'b0, 1'b0};
+      sync_en    = '{1'b0, 1'b0};
+      ref_cycle = -1;
+      ref_kept = 1'b0;
+      ref_valid = 1'b0;
+      ref_track = 1'b1;
+      ref_count = 4;
+      ref_antenna = 0;
+      ref_ring_unknown = 1'b0;
     end else begin
-      if (rst_n === 1'b1 && dwell_judged)
-        check(dwell_samples == 2, sequence_failures, $sformatf("a dwell of %0d samples", dwell_samples));
-      if (rst_n === 1'b1 && sample_count > 0)
-        check(enabled_antenna(ant_en) >= 0, sequence_failures, $sformatf("enables %b", ant_en));
-      dwell_judged = rst_n === 1'b1 && sample_count > 0 && !ring_forced;
-      dwell_samples = 0;
+      running = sync_reset[1];
+      en_seen = sync_en[1];
+      sync_reset[1] = sync_reset[0];
+      sync_reset[0] = 1'b1;
+      sync_en[1] = sync_en[0];
+      sync_en[0] = en;
+      if (running) begin
+        case (ref_cycle)
+          -1: begin
+            ref_valid = 1'b0;
+            if (en_seen) begin
+              ref_cycle = 0;
+              ref_kept = 1'b0;
+              if (standby_entries > standby_exits) standby_exits++;
+            end
+          end
+          0: begin
+            ref_valid = 1'b0;
+            ref_cycle = 1;
+          end
+          1: begin
+            ref_track = 1'b0;
+            ref_sample_kept = ref_kept;
+            ref_cycle = 2;
+          end
+          2: begin
+            if (ref_kept) begin
+              next_count = count_of(ant_count);
+              readings++;
+              count_changes += next_count != ref_count;
+              ref_stop = !en_seen;
+              ref_blank_next = next_count != ref_count || next_count != 1 || ref_antenna != 0 || ref_ring_unknown;
+              if (!en_seen || next_count != ref_count || next_count == 1 || ref_ring_unknown) ref_antenna = 0;
+              else if (next_count == 2) ref_antenna = ref_antenna == 0 ? 1 : 0;
+              else ref_antenna = (ref_antenna + 1) % 4;
+              ref_ring_unknown = 1'b0;
+              ref_count = next_count;
+              -> reading_edge;
+            end
+            ref_cycle = 3;
+          end
+          11: begin
+            ref_valid = ref_kept;
+            ref_track = 1'b1;
+            ref_kept_codes += ref_kept;
+            if (ref_kept && ref_stop) begin
+              ref_cycle = -1;
+              ref_kept = 1'b0;
+              standby_entries++;
+            end else begin
+              ref_cycle = 0;
+              ref_kept = ref_kept ? !ref_blank_next : 1'b1;
+            end
+          end
+          default: ref_cycle++;
+        endcase
+      end
+    end
+  end
+
+  // Outputs against the reference just after every rising edge. code and tag hold between
+  // kept codes, through standby too.
+  logic [9:0] held_code = '0;
+  logic [1:0] held_tag = '0;
+
+  always @(posedge clk) begin
+    #1.0;
+    if (rst_n !== 1'b1) begin
+      held_code = '0;
+      held_tag = '0;
+    end
+    check(dut.ctrl.track === ref_track && valid === ref_valid, mode_failures,
+          $sformatf("track %b valid %b, %b %b expected in cycle %0d", dut.ctrl.track, valid, ref_track, ref_valid, ref_cycle));
+    if (!ref_ring_unknown)
+      check(ant_en === 4'(1 << ref_antenna), mode_failures,
+            $sformatf("enables %b, antenna %0d expected", ant_en, ref_antenna));
+    if (valid === 1'b1) begin
+      held_code = code;
+      held_tag = tag;
+    end else begin
+      check(code === held_code && tag === held_tag, mode_failures,
+            $sformatf("code %0d tag %0d changed without valid", code, tag));
     end
   end
 
@@ -221,12 +348,11 @@ module rtl_bench;
     @(negedge dut.track_core);
     #(3.0 * PERIOD);
     ring_forced = 1'b1;
-    forcing = 1'b1;
+    ref_ring_unknown = 1'b1;
     force dut.ctrl.ant_en = 4'b0110;
     #1.0;
     release dut.ctrl.ant_en;
     #1.0;
-    forcing = 1'b0;
     @(ant_en);
     #1.0;
     check(ant_en == 4'b0001, ring_failures, $sformatf("ring reloaded %b, not 0001", ant_en));
@@ -253,12 +379,98 @@ module rtl_bench;
     rst_n = 1'b1;
     dwell_samples = 0;
     sample_count = 0;
-    dwell_judged = 1'b1;
     @(posedge valid);
     #1.0;
-    check(tag == 2'd0 && sample_in_dwell == 1, reset_failures,
-          $sformatf("first code after reset tagged %0d from sample %0d", tag, sample_in_dwell));
+    check(tag == 2'd0 && sample_kept, reset_failures,
+          $sformatf("first code after reset tagged %0d from a %s conversion", tag, sample_kept ? "kept" : "blanking"));
   end
+
+  // MODE CHANGES
+  // After the frames, ant_count and en change at every cycle of a dwell, counted from a
+  // reading edge, always 100 ns after a rising edge. en is asynchronous, and its rise out of
+  // standby moves through the cycle as well.
+  logic [1:0] count_sequence[8] = '{2'b01, 2'b10, 2'b00, 2'b11, 2'b01, 2'b11, 2'b10, 2'b00};
+  logic [1:0] standby_counts[3] = '{2'b00, 2'b01, 2'b10};
+  int ring_checks = 0;
+
+  task automatic after_edges(input int edges, input real delay);
+    repeat (edges) @(posedge clk);
+    #(delay);
+  endtask
+
+  task automatic mode_changes();
+    int seed = 12;
+
+    // count changed at each cycle of a dwell
+    for (int offset = 0; offset < 24; offset++) begin
+      @(reading_edge);
+      after_edges(offset, 100.0);
+      ant_count = count_sequence[offset % 8];
+      repeat (3) @(reading_edge);
+    end
+
+    // count changed at every cycle for two dwells
+    @(reading_edge);
+    for (int cycle = 0; cycle < 48; cycle++) begin
+      after_edges(cycle == 0 ? 0 : 1, 100.0);
+      ant_count = 2'($urandom(seed));
+      seed++;
+    end
+    #100.0 ant_count = 2'b00;
+    repeat (3) @(reading_edge);
+
+    // standby entered at each cycle of a dwell, in each count, and left at each cycle
+    for (int offset = 0; offset < 24; offset++) begin
+      #100.0 ant_count = standby_counts[offset % 3];
+      repeat (2) @(reading_edge);
+      after_edges(offset, 100.0);
+      en = 1'b0;
+      after_edges(30 + offset, 20.0 + 15.0 * offset);
+      en = 1'b1;
+      repeat (3) @(reading_edge);
+    end
+
+    // en low for one cycle at each cycle of a dwell
+    #100.0 ant_count = 2'b00;
+    for (int offset = 0; offset < 24; offset++) begin
+      @(reading_edge);
+      after_edges(offset, 100.0);
+      en = 1'b0;
+      after_edges(1, 0.0);
+      en = 1'b1;
+      repeat (2) @(reading_edge);
+    end
+
+    // reset during standby, released with en still low
+    @(reading_edge);
+    after_edges(2, 100.0);
+    en = 1'b0;
+    after_edges(40, 60.0);
+    rst_n = 1'b0;
+    after_edges(3, 30.0);
+    rst_n = 1'b1;
+    after_edges(30, 100.0);
+    check(dut.ctrl.track === 1'b1 && valid === 1'b0 && ant_en === 4'b0001 && code === '0, reset_failures,
+          $sformatf("after a reset in standby track %b valid %b enables %b code %0d", dut.ctrl.track, valid, ant_en, code));
+    en = 1'b1;
+    repeat (3) @(reading_edge);
+
+    // ring out of one-hot with one antenna
+    #100.0 ant_count = 2'b10;
+    repeat (3) @(reading_edge);
+    after_edges(5, 100.0);
+    ref_ring_unknown = 1'b1;
+    force dut.ctrl.ant_en = 4'b0110;
+    #1.0;
+    release dut.ctrl.ant_en;
+    @(reading_edge);
+    #2.0;
+    ring_checks++;
+    check(ant_en === 4'b0001, ring_failures, $sformatf("one-antenna ring reloaded %b, not 0001", ant_en));
+    repeat (2) @(reading_edge);
+    #100.0 ant_count = 2'b00;
+    repeat (4) @(reading_edge);
+  endtask
 
   // RUN
   initial begin
@@ -266,12 +478,17 @@ module rtl_bench;
     if (!$value$plusargs("gain_error=%f", gain_error)) $fatal(1, "no +gain_error");
     if (!$value$plusargs("lag_ns=%f", lag_ns)) $fatal(1, "no +lag_ns");
     dwell_samples = 0;
-    dwell_judged = 1'b0;
     blank_known = 1'b0;
     #800.0 rst_n = 1'b1;
     #(START + FRAMES * FRAME - 800.0);
     check(lsb_cases > 0, sequence_failures, "no case whose blanking and kept codes differ");
     check(kept_count >= 4 * (FRAMES - 1), sequence_failures, $sformatf("only %0d kept codes", kept_count));
+    mode_changes();
+    check(kept_count == ref_kept_codes, sequence_failures,
+          $sformatf("%0d kept codes against %0d kept conversions", kept_count, ref_kept_codes));
+    check(count_changes >= 30 && standby_entries >= 25 && standby_exits == standby_entries && ring_checks == 1,
+          sequence_failures, $sformatf("%0d count changes, %0d standby entries and %0d exits read",
+                                       count_changes, standby_entries, standby_exits));
     $display("kept_codes = %0d", kept_count);
     $display("lsb_cases = %0d", lsb_cases);
     $display("code_failures = %0d", code_failures);
@@ -281,6 +498,10 @@ module rtl_bench;
     $display("ring_failures = %0d", ring_failures);
     $display("reset_failures = %0d", reset_failures);
     $display("unknown_failures = %0d", unknown_failures);
+    $display("mode_failures = %0d", mode_failures);
+    $display("window_failures = %0d", window_failures);
+    $display("count_changes = %0d", count_changes);
+    $display("standby_entries = %0d", standby_entries);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
