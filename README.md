@@ -22,15 +22,28 @@ The input is sampled on the top plates of two binary cap_cmim arrays of 511 swit
 | vinp, vinn | in | baseband, 0.6 V common mode, 1.6 Vpp differential full scale, from a 5 kohm source per side |
 | vref | in | 0.8 V reference, feeds the bottom-plate drivers only |
 | clk | in | 2.4 MHz conversion clock |
-| rst_n | in | reset, active low and asserted asynchronously; it also holds tracking and comparator reset in the boundary cells. Its release passes a two-flop synchronizer, and the first conversion starts at the third rising edge of clk after it |
-| code[9:0] | out | offset binary, 512 for an input just above 0 V |
-| tag[1:0] | out | antenna of the code, captured at its sampling edge |
-| ant_en[3:0] | out | one-hot antenna enables |
-| valid | out | high for one clock when code and tag are new |
+| rst_n | in | reset, active low and asserted asynchronously; it also holds tracking and comparator reset in the boundary cells. Its release passes a two-flop synchronizer, and with en high the first conversion starts at the third rising edge of clk after it |
+| en | in | 1 runs, 0 standby. Asynchronous, through a two-flop synchronizer on the free clock. Read at the c3 edge of a kept conversion while running, and at every clock edge in standby |
+| ant_count[1:0] | in | antennas in use: 00 four (as after reset), 01 two, 10 one, 11 read as four. Synchronous to clk, read only at the c3 edge of a kept conversion |
+| code[9:0] | out | offset binary, 512 for an input just above 0 V. Held from one kept conversion to the next, through standby too; 0 after reset |
+| tag[1:0] | out | antenna of the code, captured at its sampling edge; always 0 with one antenna |
+| ant_en[3:0] | out | one-hot antenna enables; antenna 0 after reset, in standby and with one antenna |
+| valid | out | high for one clock when code and tag are new; low in standby |
 | avdd, dvdd | supply | 1.08 V to 1.32 V, analog and logic |
 | avss, dvss | ground | |
 
 A conversion takes 12 clock cycles, two of them tracking. A dwell is one blanking and one kept conversion (10 us), and a frame is four dwells, so each antenna is sampled at 25 kS/s.
+
+The converter reads ant_count and en only at the c3 edge of a kept conversion, where the next antenna is chosen, so whatever they do between readings, every antenna is enabled 11 cycles before its blanking sample and 23 before its kept one, and no kept code is lost or mislabelled.
+
+| mode | ant_count, en | sequence | per antenna |
+|---|---|---|---|
+| four antennas | 00 or 11, 1 | antennas 0, 1, 2, 3, a blanking and a kept conversion each | 25 kS/s |
+| two antennas | 01, 1 | antennas 0 and 1 in turn, a blanking and a kept conversion each | 50 kS/s |
+| one antenna | 10, 1 | antenna 0 only, every conversion kept with tag 0 | 200 kS/s |
+| standby | any, 0 | stops after the kept code in progress: track high, comparator in reset, valid low, antenna 0 enabled, code and tag held, the conversion registers' clock gated | none |
+
+A change of count, and a return from standby, enables antenna 0 and starts with a blanking conversion. In standby the en synchronizer still samples on every clock edge, and the first conversion starts at the third rising edge of clk after en rises, as after a reset.
 
 ## Results
 

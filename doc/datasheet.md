@@ -23,10 +23,12 @@ The input is sampled on the top plates of two binary cap_cmim arrays of 511 swit
 | vref | in | 0.8 V reference, feeds the bottom-plate drivers only |
 | clk | in | 2.4 MHz conversion clock |
 | rst_n | in | reset, active low, asserted asynchronously and released through a two-flop synchronizer; it also forces tracking and comparator reset at once |
-| code[9:0] | out | offset binary, 512 for an input just above 0 V, 0 and 1023 at overrange |
-| tag[1:0] | out | antenna of the code, captured at its sampling edge |
-| ant_en[3:0] | out | one-hot antenna enables |
-| valid | out | high for one clock when code and tag are new |
+| en | in | 1 runs, 0 standby. Asynchronous, through a two-flop synchronizer on the free clock. Read at the c3 edge of a kept conversion while running, and at every clock edge in standby |
+| ant_count[1:0] | in | antennas in use: 00 four (as after reset), 01 two, 10 one, 11 read as four. Synchronous to clk, read only at the c3 edge of a kept conversion |
+| code[9:0] | out | offset binary, 512 for an input just above 0 V, 0 and 1023 at overrange. Held from one kept conversion to the next, through standby too; 0 after reset |
+| tag[1:0] | out | antenna of the code, captured at its sampling edge; always 0 with one antenna |
+| ant_en[3:0] | out | one-hot antenna enables; antenna 0 after reset, in standby and with one antenna |
+| valid | out | high for one clock when code and tag are new; low in standby |
 | avdd, dvdd | supply | analog and logic supply |
 | avss, dvss | ground | |
 
@@ -54,7 +56,23 @@ A conversion takes 12 cycles of 416.7 ns. Cycle names count from the rising edge
 | c2 | falls at the c2 edge (sampling instant) | strobes on the falling clock edge (decision 9) | unchanged | tag captured at the c2 edge |
 | c3 to c11 | low | strobes on each falling edge (decisions 8 to 0) | the previous decision pulls one bit of the higher side to ground | ant_en rotates at the c3 edge of a kept conversion |
 
-A dwell is two conversions (10 us): the first is blanking and its code is dropped, the second is kept. A frame is four dwells (40 us). The kept code appears ten cycles after its sample, when the next antenna is already enabled, so the tag always comes from the register loaded at the sampling edge. After the release of rst_n the first conversion starts at the third rising edge of clk, and it is a blanking conversion on antenna 0. A ring counter that is not one-hot reloads antenna 0 at its next rotation.
+A dwell is two conversions (10 us): the first is blanking and its code is dropped, the second is kept. A frame is four dwells (40 us). The kept code appears ten cycles after its sample, when the next antenna is already enabled, so the tag always comes from the register loaded at the sampling edge. After the release of rst_n, with en high, the first conversion starts at the third rising edge of clk, and it is a blanking conversion on antenna 0. A ring counter that is not one-hot reloads antenna 0 at its next rotation.
+
+### Modes
+
+ant_count and en are read at the c3 edge of a kept conversion, the edge where the ring chooses the next antenna. en passes a two-flop synchronizer first, so the value read is the one at the clock edge two cycles before. Between readings neither input has any effect, so a change never splits a dwell, drops a kept code or mislabels a tag, and every antenna is enabled 11 cycles before its blanking sample and 23 cycles before its kept sample.
+
+| mode | ant_count, en | sequence | rate per antenna |
+|---|---|---|---|
+| four antennas (after reset) | 00 or 11, 1 | antennas 0 to 3, one blanking and one kept conversion each | 25 kS/s |
+| two antennas | 01, 1 | antennas 0 and 1 in turn, one blanking and one kept conversion each | 50 kS/s |
+| one antenna | 10, 1 | antenna 0, every conversion kept with tag 0 | 200 kS/s |
+| standby | any, 0 | no conversion | none |
+
+- A new count enables antenna 0 at the reading edge, and its first dwell starts with a blanking conversion. With one antenna the ring reloads antenna 0 at every reading, and a reload that changes the enables also starts with a blanking conversion.
+- en read low enables antenna 0 at the reading edge. The kept code in progress still loads at the next c0 edge, with valid. The converter then stops with track high, the comparator in reset and valid low, and the clocks of its conversion registers are gated. code and tag keep the last kept conversion.
+- In standby en is sampled on every rising edge of clk. Its rise starts a blanking conversion on antenna 0 at the third rising edge after it, as a reset release does.
+- rst_n during standby resets code and tag to 0 and leaves the converter stopped until en is high.
 
 ## Performance
 
