@@ -354,11 +354,9 @@ def held_errors(rows):
 CORE_LEVELS = (0.6, 0.2)  # top-plate levels at the start and near the end of a conversion
 
 
-def array_deck():
-    sources = ["vtp", "vtn", "vss"] + [f"vbp{bit}" for bit in range(BITS - 1, -1, -1)] + \
-              [f"vbn{bit}" for bit in range(BITS - 1, -1, -1)]
-    bottoms = "\n".join(f"v{name} {name} 0 dc {{vref}} ac 0" for name in
-                        [f"bp{bit}" for bit in range(BITS - 1, -1, -1)] + [f"bn{bit}" for bit in range(BITS - 1, -1, -1)])
+def coupling_runs(sources, path):
+    """Control lines that drive each top plate with AC in turn and write the capacitance into
+    every source, from the imaginary part of its current at 1 MHz."""
     runs = []
     for side, on, off in (("p", "vtp", "vtn"), ("n", "vtn", "vtp")):
         runs.append(f"""alter @{on}[acmag] = 1
@@ -367,9 +365,18 @@ ac lin 1 1meg 1meg
 let scale = 1 / (2 * pi * 1meg)
 foreach source {' '.join(sources)}
   let farads = abs(imag(i($source))) * scale
-  echo "{side} $source $&farads" >> couplings.txt
+  echo "{side} $source $&farads" >> {path}
 end
 """)
+    return runs
+
+
+def array_deck():
+    sources = ["vtp", "vtn", "vss"] + [f"vbp{bit}" for bit in range(BITS - 1, -1, -1)] + \
+              [f"vbn{bit}" for bit in range(BITS - 1, -1, -1)]
+    bottoms = "\n".join(f"v{name} {name} 0 dc {{vref}} ac 0" for name in
+                        [f"bp{bit}" for bit in range(BITS - 1, -1, -1)] + [f"bn{bit}" for bit in range(BITS - 1, -1, -1)])
+    runs = coupling_runs(sources, "couplings.txt")
     return f"""
 {draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"))}
 
@@ -397,17 +404,7 @@ def late_deck():
     the current into each bottom-plate source is that bit's late weight, taken through the gates."""
     bottoms = [f"{side}{bit}" for side in "pn" for bit in LATE_BITS]
     sources = ["vtp", "vtn"] + [f"vb{name}" for name in bottoms]
-    runs = []
-    for side, on, off in (("p", "vtp", "vtn"), ("n", "vtn", "vtp")):
-        runs.append(f"""alter @{on}[acmag] = 1
-alter @{off}[acmag] = 0
-ac lin 1 1meg 1meg
-let scale = 1 / (2 * pi * 1meg)
-foreach source {' '.join(sources)}
-  let farads = abs(imag(i($source))) * scale
-  echo "{side} $source $&farads" >> late_couplings.txt
-end
-""")
+    runs = coupling_runs(sources, "late_couplings.txt")
     return f"""
 {draw_blocks(("xgatep_draw", "sample_tg"), ("xgaten_draw", "sample_tg"), ("xarray_draw", "cdac"),
              ("xdriver_draw", "cdac_driver"), ("xcomparator_draw", "comparator"), ("xlatch_draw", "sr_latch"),
