@@ -43,18 +43,7 @@ set borrow_rows {1 4 7 10 12 14 17 19 21 24 27 30}
 set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/cdac.gds"}]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc column_u {column} {
     global pitch centroid_gap columns

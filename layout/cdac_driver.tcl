@@ -24,18 +24,7 @@ set nmos_widths {0.15 0.15 0.15 0.15 0.15 0.15 0.25 0.5 1}
 set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/cdac_driver.gds"}]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc via1 {x y} {
     global via

@@ -22,25 +22,13 @@ set cap_half [expr {$mim_side / 2 + 0.6}]   ;# Metal5 plate, 0.6 enclosure
 set mim_half [expr {$mim_side / 2}]
 set cap_x [expr {$int_trunk + 0.5 + 0.3 + $cap_half}]
 
-
 set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/comparator.gds"}]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name c $layer
-    port make
 }
 
 # One generated cell per device size, with the channel centre measured so that

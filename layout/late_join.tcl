@@ -42,23 +42,7 @@ set top_edge 15.4
 set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/late_join.gds"}]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name c $layer
-    port make
-}
-
-proc cut {layer x y} {
-    global via
-    rect $layer [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -66,14 +50,6 @@ proc snap {value} {
 
 # A terminal under 0.5 um has too little Metal1 for a via (M1.d, V1.c), so its
 # Metal1 grows away from the gate contact and the via moves with it.
-proc terminal_via {x y width outward} {
-    if {$width < 0.5} {
-        rect m1 [expr {$x - 0.15}] [expr {$y - $outward * 0.1}] [expr {$x + 0.15}] [expr {$y + $outward * 0.35}]
-        set y [expr {$y + $outward * 0.1}]
-    }
-    cut v1 $x $y
-    return $y
-}
 
 # DEVICES
 # As in sr_latch: the PMOS keeps only its lower gate contact and the NMOS its
@@ -142,15 +118,6 @@ foreach side {-1 1} suffix {p n} {
         {*}$hold_terminals {} {}]
 }
 
-proc extend_track {net x} {
-    upvar #0 track_ends ends
-    if {[dict exists $ends $net]} {
-        lassign [dict get $ends $net] low high
-        dict set ends $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set ends $net [list $x $x]
-    }
-}
 set track_ends [dict create]
 set series_ends [dict create]
 

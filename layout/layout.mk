@@ -9,7 +9,7 @@ CDAC_GDS := $(BUILD)/layout/cdac.gds
 .PHONY: layout
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sample_tg_pex.spice
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/lib/drawing.tcl
 	@mkdir -p $(dir $@)
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(BUILD)/layout/$*.log 2>&1
 	@test -s $@ || { echo "no GDS of $*, see $(BUILD)/layout/$*.log"; exit 1; }

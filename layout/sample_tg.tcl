@@ -16,11 +16,7 @@ set folder [file normalize [file dirname $output]]
 file mkdir $folder
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc net_label {name layer x1 y1 x2 y2 {port 0}} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \

@@ -25,18 +25,7 @@ set qb_track 4.6
 set output [expr {[info exists ::env(LAYOUT_GDS)] ? $::env(LAYOUT_GDS) : "build/layout/sr_latch.gds"}]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] lib drawing.tcl]
 
 proc net_label {name layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
@@ -44,21 +33,8 @@ proc net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-proc cut {layer x y} {
-    global via
-    rect $layer [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
-}
-
 # A terminal under 0.5 um has too little Metal1 for a via (M1.d, V1.c), so its
 # Metal1 grows away from the gate contact and the via moves with it.
-proc terminal_via {x y width outward} {
-    if {$width < 0.5} {
-        rect m1 [expr {$x - 0.15}] [expr {$y - $outward * 0.1}] [expr {$x + 0.15}] [expr {$y + $outward * 0.35}]
-        set y [expr {$y + $outward * 0.1}]
-    }
-    cut v1 $x $y
-    return $y
-}
 
 # DEVICES
 # As in cdac_driver: the PMOS keeps only its lower gate contact and the NMOS its
@@ -120,16 +96,6 @@ set right_columns {
 set gate_middle_low [expr {$nmos_top + 0.2}]
 set gate_middle_high [expr {$pmos_bottom - 0.2}]
 set track_ends [dict create]
-
-proc extend_track {net x} {
-    upvar #0 track_ends ends
-    if {[dict exists $ends $net]} {
-        lassign [dict get $ends $net] low high
-        dict set ends $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set ends $net [list $x $x]
-    }
-}
 
 foreach side {-1 1} columns [list $left_columns $right_columns] {
     set inward [expr {-$side}]
