@@ -32,6 +32,10 @@ xlate joined inp inn late_p late_n bottom bottom bottom bottom bottom bottom bot
 vjoined joined 0 0
 vbottom bottom 0 {vref}
 
+* The operating point leaves the SR latch at its metastable point. Started from it, one pass
+* at 0.2 V common mode stopped 5.7 ns in with no step left, so the latch starts from a state.
+.ic v(xsr.qt)=0 v(xsr.qb)={vdd}
+
 .control
 set num_threads=1
 save q avdd
