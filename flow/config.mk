@@ -23,6 +23,9 @@ override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 export SYNTH_HIER_SEPARATOR = _
 
 # FLOORPLAN AND PLACEMENT
+# The block is placed beside the analog core, which buffers every port at its boundary,
+# so the ports are not buffered again here.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
@@ -36,8 +39,11 @@ export CTS_BUF_DISTANCE = 100
 # all), and a tree under every gated clock three buffers more for as few as two flip-flops.
 # The gated clocks' fanout is then repaired like any net's, and hold like any path's.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_2 \
-  -clk_nets clk
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 \
+  -clk_nets clk -dont_use_dummy_load
+# The free clock has six sinks, and the H-tree still splits them over two leaf buffers below its
+# root. The hook takes the leaves out, so the root buffer drives the sinks.
+export POST_CTS_TCL = $(FLOW_DIR)/cts_leaves.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

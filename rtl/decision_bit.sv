@@ -1,36 +1,27 @@
-// Bottom-plate controls of three bits, clocked through one clock gate at four edges of a conversion.
+// Bottom-plate controls of one bit, clocked through a gate of its own only at its decision.
 
-module decision_bit #(
-    parameter int BITS = 3
-) (
-    input  logic            clk,      // the conversion registers' clock
-    input  logic            rst_n,    // synchronized reset
-    input  logic [BITS-1:0] load,     // the next edge lands this bit's decision
-    input  logic            clear,    // the next edge ends the conversion
-    input  logic            cmp,
-    output logic [BITS-1:0] dp,
-    output logic [BITS-1:0] dn
+module decision_bit (
+    input  logic clk,      // its group's clock, which passes the group's decision edges
+    input  logic clear_n,  // low holds the bit clear
+    input  logic pass,     // opens the gate
+    input  logic pick,     // the next edge is this bit's decision, read at the group's edges only
+    input  logic cmp,
+    output logic dp,
+    output logic dn
 );
 
   logic gclk;
 
-  // The group changes at its bits' decisions and at the end of c11, so its clock passes only there.
-  clock_gate gate (.clk(clk), .enable(|load || clear), .gclk(gclk));
+  // The gate sees only the group's edges, so its latch switches on those alone.
+  clock_gate gate (.clk(clk), .enable(pick || pass), .gclk(gclk));
 
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
-      dp <= '0;
-      dn <= '0;
-    end else if (clear) begin
-      dp <= '0;
-      dn <= '0;
+  always_ff @(posedge gclk or negedge clear_n) begin
+    if (!clear_n) begin
+      dp <= 1'b0;
+      dn <= 1'b0;
     end else begin
-      for (int k = 0; k < BITS; k++) begin
-        if (load[k]) begin
-          dp[k] <= cmp;
-          dn[k] <= !cmp;
-        end
-      end
+      dp <= cmp;
+      dn <= !cmp;
     end
   end
 

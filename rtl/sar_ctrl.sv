@@ -19,8 +19,22 @@ module sar_ctrl #(
     output logic                valid
 );
 
-  localparam logic [3:0] LAST = 4'd11;
-  localparam logic [3:0] IDLE = 4'd15;  // reset and standby, leads into c0 of a blanking conversion
+  // CYCLE CODES
+  // The count steps through a cyclic Gray code, so exactly one of its flip-flops toggles
+  // at an edge. The unused codes x10x read as stopped, and IDLE is one of them.
+  localparam logic [3:0] C0   = 4'b0000;
+  localparam logic [3:0] C1   = 4'b0001;
+  localparam logic [3:0] C2   = 4'b0011;
+  localparam logic [3:0] C3   = 4'b0010;
+  localparam logic [3:0] C4   = 4'b0110;
+  localparam logic [3:0] C5   = 4'b0111;
+  localparam logic [3:0] C6   = 4'b1111;
+  localparam logic [3:0] C7   = 4'b1110;
+  localparam logic [3:0] C8   = 4'b1010;
+  localparam logic [3:0] C9   = 4'b1011;
+  localparam logic [3:0] C10  = 4'b1001;
+  localparam logic [3:0] LAST = 4'b1000;  // c11
+  localparam logic [3:0] IDLE = 4'b0100;  // reset and standby, leads into c0 of a blanking conversion
   localparam logic [1:0] ALL = 2'b00;
   localparam logic [1:0] TWO = 2'b01;
   localparam logic [1:0] ONE = 2'b10;
@@ -63,19 +77,22 @@ module sar_ctrl #(
 
   // CLOCK DOMAINS
   // Each register is clocked only on the edges where it may load, through the
-  // kit's clock gate, which latches its enable while the clock is low. The gates
-  // below clk_run see no edge in standby. A register's enable is decoded from the
-  // cycle before the edge, the same value that its next state reads.
-  //   clk        the synchronizers and the run gate
-  //   clk_run    the cycle counter, and the gates below; stops in standby
-  //   clk_phase  track, valid, kept and the sample tag: edges ending c11, c0, c1 and IDLE
-  //   clk_word   code and tag: the edge ending a kept conversion
-  //   clk_ring   the ring, the count and the next conversion's kind: the kept c3 edge
-  //   each bit   dp[k] and dn[k], behind a gate of their own: the edge of decision k and
-  //              the edge ending c11
-  logic clk_run, clk_phase, clk_word, clk_ring;
+  // kit's clock gate, which latches its enable while the clock is low. A gate may
+  // hang below another one, and then sees only that gate's edges. A register's
+  // enable is decoded from the cycle before the edge, the same value that its
+  // next state reads.
+  //   clk         the synchronizers and the run gate
+  //   clk_run     the cycle counter, and the gates below it; stops in standby
+  //   clk_phase   track, valid and kept: edges ending c11, c0, c1 and IDLE
+  //   clk_word    code and tag: the edge ending a kept conversion, below clk_phase
+  //   clk_early   edges ending c2..c6, for decisions 9..5 and the ring
+  //   clk_late    edges ending c7..c10, for decisions 4..1
+  //   clk_ring    the ring, the count, the next conversion's kind and the sample tag:
+  //               the kept c3 edge, below clk_early
+  //   each bit    dp[k] and dn[k]: the edge of decision k alone, below its group
+  logic clk_run, clk_phase, clk_word, clk_early, clk_late, clk_ring;
 
-  assign stopped = cycle > LAST;
+  assign stopped = cycle[2] && !cycle[1];
 
   // The run gate stays open for the edge after the last kept code, which clears valid,
   // and opens again on the free clock as soon as en_s rises. Every gate also passes the
@@ -83,44 +100,60 @@ module sar_ctrl #(
   // pins then anyway, but an event simulator (the co-simulation among them) applies a
   // reset that is low from time zero only at a clock edge.
   logic resetting;
-  logic [8:0] load;
+  logic early, late;
 
   assign resetting = !rst_sync_n;
-
-  always_comb begin
-    for (int k = 0; k < 9; k++) load[k] = cycle == 4'(10 - k);
-  end
+  assign early = cycle == C2 || cycle == C3 || cycle == C4 || cycle == C5 || cycle == C6;
+  assign late  = cycle == C7 || cycle == C8 || cycle == C9 || cycle == C10;
 
   clock_gate gate_run (.clk(clk), .enable(en_s || !stopped || valid || resetting), .gclk(clk_run));
-  clock_gate gate_phase (.clk(clk_run), .enable(cycle == LAST || cycle <= 4'd1 || stopped || resetting), .gclk(clk_phase));
-  clock_gate gate_word (.clk(clk_run), .enable((cycle == LAST && kept) || resetting), .gclk(clk_word));
-  clock_gate gate_ring (.clk(clk_run), .enable((cycle == 4'd2 && kept) || resetting), .gclk(clk_ring));
+  clock_gate gate_phase (.clk(clk_run), .enable(cycle == LAST || cycle == C0 || cycle == C1 || stopped || resetting),
+                         .gclk(clk_phase));
+  clock_gate gate_word (.clk(clk_phase), .enable((cycle == LAST && kept) || resetting), .gclk(clk_word));
+  clock_gate gate_early (.clk(clk_run), .enable(early || resetting), .gclk(clk_early));
+  clock_gate gate_late (.clk(clk_run), .enable(late || resetting), .gclk(clk_late));
+  clock_gate gate_ring (.clk(clk_early), .enable((cycle == C2 && kept) || resetting), .gclk(clk_ring));
 
   // CYCLE COUNTER
   // The idle state after reset or standby enters c0 of a blanking conversion
   // without loading an output, so its first edge gives no valid.
+  function automatic logic [3:0] next_cycle(input logic [3:0] current);
+    case (current)
+      C0:      return C1;
+      C1:      return C2;
+      C2:      return C3;
+      C3:      return C4;
+      C4:      return C5;
+      C5:      return C6;
+      C6:      return C7;
+      C7:      return C8;
+      C8:      return C9;
+      C9:      return C10;
+      C10:     return LAST;
+      default: return C0;
+    endcase
+  endfunction
+
   always_ff @(posedge clk_run or negedge rst_sync_n) begin
     if (!rst_sync_n)          cycle <= IDLE;
-    else if (cycle == LAST)   cycle <= (kept && stop) ? IDLE : 4'd0;
-    else if (stopped)         cycle <= en_s ? 4'd0 : IDLE;
-    else                      cycle <= cycle + 4'd1;
+    else if (cycle == LAST)   cycle <= (kept && stop) ? IDLE : C0;
+    else if (stopped)         cycle <= en_s ? C0 : IDLE;
+    else                      cycle <= next_cycle(cycle);
   end
 
-  // TRACK, KEPT AND SAMPLE TAG
+  // TRACK, VALID AND KEPT
   // A blanking conversion is followed by a kept one. A kept one is followed by
   // another kept one only in one-antenna mode with no change, and by IDLE, where
   // kept clears, if en was read low.
   always_ff @(posedge clk_phase or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      track_q    <= 1'b1;
-      valid      <= 1'b0;
-      kept       <= 1'b0;
-      sample_tag <= '0;
+      track_q <= 1'b1;
+      valid   <= 1'b0;
+      kept    <= 1'b0;
     end else begin
-      track_q <= (cycle >= LAST) || (cycle == 4'd0);
+      track_q <= cycle == LAST || cycle == C0 || stopped;
       valid   <= (cycle == LAST) && kept;
       if (cycle == LAST) kept <= kept ? (!stop && !blank_next) : 1'b1;
-      if (cycle == 4'd1) sample_tag <= enabled_antenna;
     end
   end
 
@@ -136,15 +169,34 @@ module sar_ctrl #(
   // BOTTOM-PLATE CONTROL
   // The decision of cycle c (c2..c10) lands at the next rising edge on bit
   // 10 - c of the side that was higher. dp therefore holds decisions 9..1.
-  // Each bit's pair is clocked only at its decision and at the end of c11.
-  decision_bit #(.BITS(3)) bits[2:0] (
-      .clk  (clk_run),
-      .rst_n(rst_sync_n),
-      .load (load),
-      .clear(cycle == LAST || resetting),
-      .cmp  (cmp),
-      .dp   (dp),
-      .dn   (dn)
+  // Each bit's gate picks the edge of its decision from its group's edges. The
+  // picks are exact, so each toggles twice a conversion, and its latch with it.
+  // The bits clear while track_q is high, from the edge ending c11 to the edge
+  // ending c1, which clocks no bit. track_q comes straight from a flip-flop, so
+  // the clear cannot glitch.
+  logic [8:0] pick;
+  logic       bits_clear_n;
+
+  assign pick[8] = cycle == C2;
+  assign pick[7] = cycle == C3;
+  assign pick[6] = cycle == C4;
+  assign pick[5] = cycle == C5;
+  assign pick[4] = cycle == C6;
+  assign pick[3] = cycle == C7;
+  assign pick[2] = cycle == C8;
+  assign pick[1] = cycle == C9;
+  assign pick[0] = cycle == C10;
+
+  assign bits_clear_n = rst_sync_n && !track_q;
+
+  decision_bit bits[8:0] (
+      .clk    ({{5{clk_early}}, {4{clk_late}}}),
+      .clear_n(bits_clear_n),
+      .pass   (resetting),
+      .pick   (pick),
+      .cmp    (cmp),
+      .dp     (dp),
+      .dn     (dn)
   );
 
   // ANTENNA RING AND MODES
@@ -163,13 +215,17 @@ module sar_ctrl #(
   assign ring_one_hot = (ant_en != '0) && ((ant_en & (ant_en - 1'b1)) == '0);
   assign count_read   = (ant_count == 2'b11) ? ALL : ant_count;
 
+  // The sample tag is the antenna that this kept conversion sampled at the end of
+  // c1. The ring moves only at this edge, so it still holds that antenna here.
   always_ff @(posedge clk_ring or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
+      sample_tag <= '0;
       ant_en     <= ANTENNAS'(1);
       count_q    <= ALL;
       stop       <= 1'b0;
       blank_next <= 1'b1;
     end else begin
+      sample_tag <= enabled_antenna;
       count_q    <= count_read;
       stop       <= !en_s;
       blank_next <= (count_read != count_q) || (count_read != ONE);
