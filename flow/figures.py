@@ -9,6 +9,7 @@ CORNERS = ("slow", "fast")
 CHECK_KEYS = ("cells", "cell_area_um2", "die_area_um2", "unrouted_nets", "antenna_nets")
 
 SLACK = re.compile(r"^[ \t]*(\S+)[ \t]+slack \((MET|VIOLATED)\)[ \t]*$", re.M)
+ENDPOINT = re.compile(r"^Endpoint: (\S+)\s*\(([^)]*)\)", re.M)
 PATH_TYPE = re.compile(r"^Path Type: (\w+)\s*$", re.M)
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
@@ -77,8 +78,8 @@ def block_checks(text):
     return values
 
 
-def total_power_w(text, log):
-    """Total power of an OpenSTA report_power table, read with VCD activity."""
+def power_parts_w(text, log):
+    """Internal, switching, leakage and total power of an OpenSTA report_power table, read with VCD activity."""
     annotated = re.search(r"^Annotated (\d+) pin activities", log, re.M)
     if not annotated or int(annotated.group(1)) == 0:
         raise FlowReportError("the power run annotated no activity from the VCD")
@@ -88,9 +89,103 @@ def total_power_w(text, log):
     if not row:
         raise FlowReportError("the power report has no total")
     internal, switching, leakage, total = (float(value) for value in row.groups())
-    if total <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=0.01):
+    if total <= 0 or leakage <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=0.01):
         raise FlowReportError("the power total is not the sum of its parts")
-    return total
+    return internal, switching, leakage, total
+
+
+def total_power_w(text, log):
+    """Total power of an OpenSTA report_power table, read with VCD activity."""
+    return power_parts_w(text, log)[3]
+
+
+# CLOCK DOMAINS
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+ASSIGN = re.compile(r"^\s*assign\s+(\\\S+|[\w\[\]]+)\s*=\s*(\\\S+|[\w\[\]]+)\s*;", re.M)
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "GCLK")
+
+
+def is_flip_flop(cell):
+    return cell.startswith(("sg13g2_df", "sg13g2_sdf"))
+
+
+def is_clock_gate(cell):
+    return cell.startswith(("sg13g2_lgcp", "sg13g2_slgcp"))
+
+
+def is_clock_buffer(cell):
+    return cell.startswith(("sg13g2_buf_", "sg13g2_inv_"))
+
+
+def domain_name(instance):
+    return re.sub(r"[\W_]+", "_", instance.removesuffix("_latch_and")).strip("_")
+
+
+def clock_domains(netlist, clock="clk"):
+    """Flip-flops of each clock domain of a routed netlist: the free clock and each clock gate's output."""
+    if not re.search(r"^\s*module\s+\w+", netlist, re.M) or not re.search(r"^\s*endmodule\b", netlist, re.M):
+        raise FlowReportError("the netlist is not a whole module")
+    instances = {}
+    drivers = {}
+    for cell, name, body in INSTANCE.findall(netlist):
+        name = name.lstrip("\\")
+        pins = {pin: net.strip() for pin, net in PIN.findall(body)}
+        instances[name] = (cell, pins)
+        for pin in OUTPUT_PINS:
+            if pin in pins:
+                drivers[pins[pin]] = name
+    for target, source in ASSIGN.findall(netlist):
+        drivers[target] = ("assign", source)
+    gates = sorted(name for name, (cell, _) in instances.items() if is_clock_gate(cell))
+    counts = {clock: 0, **{domain_name(gate): 0 for gate in gates}}
+
+    def root(net, path):
+        for _ in range(100):
+            if net == clock and net not in drivers:
+                return clock
+            driver = drivers.get(net)
+            if isinstance(driver, tuple):
+                net = driver[1]
+                continue
+            if driver is None:
+                raise FlowReportError(f"{path} is clocked from {net}, which nothing drives")
+            cell, pins = instances[driver]
+            if is_clock_gate(cell):
+                return domain_name(driver)
+            if not is_clock_buffer(cell) or "A" not in pins:
+                raise FlowReportError(f"{path} is clocked through {driver} ({cell}), neither a buffer nor a clock gate")
+            net = pins["A"]
+        raise FlowReportError(f"the clock of {path} loops")
+
+    flops = 0
+    for name, (cell, pins) in instances.items():
+        if not is_flip_flop(cell):
+            continue
+        if "CLK" not in pins:
+            raise FlowReportError(f"flip-flop {name} has no clock pin")
+        counts[root(pins["CLK"], name)] += 1
+        flops += 1
+    for gate in gates:
+        clock_pin = instances[gate][1].get("CLK")
+        if clock_pin is None:
+            raise FlowReportError(f"clock gate {gate} has no clock pin")
+        root(clock_pin, gate)
+    if flops == 0:
+        raise FlowReportError("the netlist holds no flip-flop")
+    return counts, [domain_name(gate) for gate in gates]
+
+
+def gate_slacks(text, delay, corner, gates):
+    """Worst slack over the clock-gating checks of a report that must hold one path to every gate."""
+    slack = worst_slack(text, delay, corner)
+    endpoints = ENDPOINT.findall(text)
+    if any("clock gating-check" not in kind for _, kind in endpoints):
+        raise FlowReportError("the clock-gating report holds a path that is not a clock-gating check")
+    found = sorted(domain_name(name) for name, _ in endpoints)
+    if found != sorted(gates):
+        raise FlowReportError(f"the clock-gating report covers {', '.join(found) or 'no gate'}, not every gate")
+    return slack
 
 
 def figures(folder):
@@ -109,8 +204,22 @@ def figures(folder):
     result["area_um2"] = checks["cell_area_um2"]
     result["die_area_um2"] = checks["die_area_um2"]
 
+    domains, gates = clock_domains(read(os.path.join(folder, "sar_ctrl_routed.v")))
+    for corner in CORNERS:
+        for kind, delay in (("setup", "max"), ("hold", "min")):
+            text = read(os.path.join(folder, f"timing_{corner}.icg_{kind}"))
+            result[f"icg_{kind}_slack_{corner}_ns"] = gate_slacks(text, delay, corner, gates)
+
     power = total_power_w(read(os.path.join(folder, "power.rpt")), read(os.path.join(folder, "power.log")))
+    _, _, leakage, standby = power_parts_w(read(os.path.join(folder, "power_standby.rpt")),
+                                           read(os.path.join(folder, "power_standby.log")))
     result["logic_power_uw"] = power * 1e6
+    result["flip_flops"] = sum(domains.values())
+    result["clock_gates"] = len(gates)
+    for domain, count in domains.items():
+        result[f"flip_flops_{domain}"] = count
+    result["standby_power_uw"] = standby * 1e6
+    result["leakage_uw"] = leakage * 1e6
     return result
 
 

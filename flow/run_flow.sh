@@ -32,8 +32,8 @@ openroad_step() {
 # WORK_HOME puts every result, log and object of the run under OUTDIR. Only this
 # script's own files are cleared, because OUTDIR may hold others.
 rm -rf "$out/orfs" "$out/activity"
-rm -f "$out"/{orfs,timing_slow,timing_fast,checks,power}.log "$out"/timing_{slow,fast}.{setup,hold,check_setup} \
-  "$out"/{checks,power,route_drc}.rpt "$out"/checks.rpt.antenna "$out"/sar_ctrl_routed.v "$out"/sar_ctrl_typ{,_sta}.sdf
+rm -f "$out"/{orfs,timing_slow,timing_fast,checks,power,power_standby}.log \
+  "$out"/timing_{slow,fast}.{setup,hold,check_setup,icg_setup,icg_hold} "$out"/{checks,power,power_standby,route_drc}.rpt "$out"/checks.rpt.antenna "$out"/sar_ctrl_routed.v "$out"/sar_ctrl_typ{,_sta}.sdf
 make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/orfs" NUM_CORES=$threads \
   OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" > "$out/orfs.log" 2>&1 \
   || { tail -20 "$out/orfs.log" >&2; fail "the flow failed, see $out/orfs.log"; }
@@ -67,14 +67,24 @@ sed '/^\s*ifnone\s*$/{N;d}' "$models/sg13g2_stdcell.v" > "$out/activity/sg13g2_s
 iverilog -g2012 -gspecify -Wno-timescale -o "$out/activity/activity.vvp" "$root/tb/sar_ctrl_activity_tb.sv" \
   "$out/sar_ctrl_routed.v" "$out/activity/sg13g2_stdcell.v" "$models/sg13g2_udp.v" > "$out/activity/compile.log" 2>&1 \
   || { tail -20 "$out/activity/compile.log" >&2; fail "the activity run does not compile"; }
-(cd "$out/activity" && vvp -n activity.vvp +sdf="$out/sar_ctrl_typ.sdf" +vcd=activity.vcd > run.log 2>&1) \
-  || { tail -20 "$out/activity/run.log" >&2; fail "the activity run failed"; }
-if grep -q 'SDF ERROR' "$out/activity/run.log"; then
-  fail "the activity run did not read its SDF, see $out/activity/run.log"
-fi
+run_activity() {
+  local run=$1
+  shift
+  (cd "$out/activity" && vvp -n activity.vvp +sdf="$out/sar_ctrl_typ.sdf" +vcd=$run.vcd "$@" > $run.log 2>&1) \
+    || { tail -20 "$out/activity/$run.log" >&2; fail "the $run run failed"; }
+  if grep -q 'SDF ERROR' "$out/activity/$run.log"; then
+    fail "the $run run did not read its SDF, see $out/activity/$run.log"
+  fi
+}
+
+# Four-antenna conversions, then standby with the clock running.
+run_activity activity
+run_activity standby +standby
 
 # POWER AT TYPICAL
 openroad_step power.tcl "$out/power.log" "${common[@]}" TIMING_LIB="$typical_lib" \
   ACTIVITY_VCD="$out/activity/activity.vcd" ACTIVITY_SCOPE=sar_ctrl_activity_tb/dut POWER_REPORT="$out/power.rpt"
+openroad_step power.tcl "$out/power_standby.log" "${common[@]}" TIMING_LIB="$typical_lib" \
+  ACTIVITY_VCD="$out/activity/standby.vcd" ACTIVITY_SCOPE=sar_ctrl_activity_tb/dut POWER_REPORT="$out/power_standby.rpt"
 
 python3 "$root/flow/figures.py" "$out"

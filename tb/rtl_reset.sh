@@ -11,7 +11,7 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 pdk_root=${PDK_ROOT:-/opt/pdk}
 models=$pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-figures=(unknown_outputs unknown_samples reset_errors start_errors glitches releases early_starts)
+figures=(unknown_outputs unknown_samples reset_errors start_errors glitches releases early_starts standby_checks standby_errors)
 
 fail() {
   echo "rtl_reset: $*" >&2
@@ -54,17 +54,22 @@ run_test routed "$out/flow/sar_ctrl_typ.sdf" "$out/flow/sar_ctrl_routed.v" "$out
 # FIGURES
 # Errors are summed over both netlists. Releases are counted on each, and so are
 # the early starts, which show that the releases near an edge reach both edges.
-for figure in unknown_outputs unknown_samples reset_errors start_errors glitches; do
+for figure in unknown_outputs unknown_samples reset_errors start_errors glitches standby_errors; do
   echo "$figure = $(( $(value rtl "$figure") + $(value routed "$figure") ))"
 done
 echo "releases = $(value rtl releases)"
+echo "standby_checks = $(value rtl standby_checks)"
 for name in rtl routed; do
   echo "unknown_outputs_$name = $(value $name unknown_outputs)"
   echo "early_starts_$name = $(value $name early_starts)"
 done
 
-# A start, reset state or glitch error is a failed test even though only the
+# A start, reset state, glitch or standby error is a failed test even though only the
 # unknown outputs have a row.
-errors=$(( $(value rtl start_errors) + $(value routed start_errors) + $(value rtl reset_errors) \
-  + $(value routed reset_errors) + $(value rtl glitches) + $(value routed glitches) ))
-[ "$errors" -eq 0 ] || fail "$errors start, reset or glitch errors, see $out/rtl.log and $out/routed.log"
+errors=0
+for name in rtl routed; do
+  for figure in start_errors reset_errors glitches standby_errors; do
+    errors=$(( errors + $(value $name $figure) ))
+  done
+done
+[ "$errors" -eq 0 ] || fail "$errors start, reset, glitch or standby errors, see $out/rtl.log and $out/routed.log"

@@ -1,4 +1,4 @@
-// Reset test of sar_ctrl: releases at many phases of the clock, with every output watched for unknowns.
+// Reset test of sar_ctrl: releases at many phases of the clock and standby, with every output watched for unknowns.
 
 `timescale 1ns / 1ps
 
@@ -24,6 +24,7 @@ module rtl_reset_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;    // unknown until the first assertion, as at power-up
+  logic       en = 1'b1;
   logic       cmp;
   logic       track;
   logic       cmp_clk;
@@ -37,7 +38,7 @@ module rtl_reset_tb;
   sar_ctrl dut (
       .clk    (clk),
       .rst_n  (rst_n),
-      .en     (1'b1),
+      .en     (en),
       .ant_count(2'b00),
       .cmp    (cmp),
       .track  (track),
@@ -161,6 +162,94 @@ module rtl_reset_tb;
     end
   endtask
 
+  // STANDBY
+  // en falls in a kept conversion and is read at the next kept c3 edge. The converter
+  // then finishes that conversion and stops, with track and cmp_clk high, valid low,
+  // the bits clear and antenna 0 enabled. A rise of en passes the two synchronizer
+  // edges and IDLE, so track falls at the fifth edge as after a reset release, and
+  // the first conversion on antenna 0 is blanking and the second kept.
+  localparam int STANDBY_EDGES = 60;   // en read, the conversion ended, and a whole dwell more
+  int standby_errors = 0;
+  int standby_checks = 0;
+
+  task automatic check_standby(input string what, input bit after_reset);
+    standby_checks++;
+    if (track !== 1'b1 || cmp_clk !== 1'b1 || valid !== 1'b0 || dp !== 9'd0 || dn !== 9'd0 || ant_en !== 4'b0001
+        || (after_reset && (code !== 10'd0 || tag !== 2'd0))) begin
+      standby_errors++;
+      $display("%s at %0.3f ns: track %b cmp_clk %b dp %b dn %b code %b tag %b ant_en %b valid %b", what, $realtime,
+               track, cmp_clk, dp, dn, code, tag, ant_en, valid);
+    end
+  endtask
+
+  // Holds en low for the given edges, checking standby after each of them in the high half and the low half.
+  task automatic dwell_in_standby(input int edges, input bit after_reset);
+    repeat (edges) begin
+      @(posedge clk);
+      #100 check_standby("standby after a rising edge", after_reset);
+      #(HALF_PERIOD) check_standby("standby after a falling edge", after_reset);
+    end
+  endtask
+
+  // Raises en at the given offset from a rising edge and checks the blanking and kept conversions that follow.
+  task automatic leave_standby(input real offset);
+    int fall_edges[2] = '{-1, -1};
+    int valid_edge = -1;
+    int valids = 0;
+    bit antenna_ok = 1'b1;
+    logic last_track = 1'b1;
+    logic [9:0] first_code;
+    logic [1:0] first_tag;
+
+    @(posedge clk);
+    #(offset) en = 1'b1;
+    for (int edge_number = 1; edge_number <= WATCH_EDGES; edge_number++) begin
+      @(posedge clk);
+      #100;
+      if (track !== 1'b1 && last_track === 1'b1) begin
+        if (fall_edges[1] < 0 && ant_en !== 4'b0001) antenna_ok = 1'b0;
+        if (fall_edges[0] < 0) fall_edges[0] = edge_number;
+        else if (fall_edges[1] < 0) fall_edges[1] = edge_number;
+      end
+      last_track = track;
+      if (valid === 1'b1) begin
+        valids++;
+        if (valid_edge < 0) begin
+          valid_edge = edge_number;
+          first_code = code;
+          first_tag  = tag;
+        end
+      end
+    end
+    standby_checks++;
+    if (fall_edges[0] != FALL_EDGE || fall_edges[1] != FALL_EDGE + 12 || !antenna_ok || valids != 1
+        || valid_edge != FALL_EDGE + VALID_AFTER_FALL || first_code !== 10'(KEPT_CODE) || first_tag !== 2'd0) begin
+      standby_errors++;
+      $display("en rose at %0.2f ns from an edge: track fell at edges %0d and %0d, antenna 0 %b, %0d valid, first at edge %0d with code %0d tag %0d",
+               offset, fall_edges[0], fall_edges[1], antenna_ok, valids, valid_edge, first_code, first_tag);
+    end
+  endtask
+
+  task automatic standby_tests();
+    // en low through a dwell, then high
+    @(posedge clk);
+    #(150) en = 1'b0;
+    repeat (STANDBY_EDGES) @(posedge clk);
+    dwell_in_standby(24, 1'b0);
+    leave_standby(37.0);
+
+    // a reset pulse in standby, held and released at arbitrary phases of the clock
+    @(posedge clk);
+    #(150) en = 1'b0;
+    repeat (STANDBY_EDGES) @(posedge clk);
+    dwell_in_standby(3, 1'b0);
+    #(61) rst_n = 1'b0;
+    #(PERIOD * 2.3) rst_n = 1'b1;
+    #10 check_standby("standby just after a reset", 1'b1);
+    dwell_in_standby(30, 1'b1);
+    leave_standby(250.0);
+  endtask
+
   // STIMULUS
   initial begin
     string sdf;
@@ -174,6 +263,10 @@ module rtl_reset_tb;
       release_at(offsets[i]);
     end
     assert_reset();
+    @(negedge clk);
+    #50 rst_n = 1'b1;
+    repeat (WATCH_EDGES) @(posedge clk);
+    standby_tests();
 
     $display("releases = %0d", RELEASES);
     $display("unknown_outputs = %0d", $countones(unknown_seen));
@@ -182,6 +275,8 @@ module rtl_reset_tb;
     $display("start_errors = %0d", start_errors);
     $display("glitches = %0d", glitches);
     $display("early_starts = %0d", early_starts);
+    $display("standby_checks = %0d", standby_checks);
+    $display("standby_errors = %0d", standby_errors);
     $finish;
   end
 

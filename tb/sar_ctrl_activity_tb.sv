@@ -1,4 +1,4 @@
-// Conversions of sar_ctrl over two frames, dumped for the switching activity of its power estimate.
+// Conversions of sar_ctrl over two frames, or standby as long, dumped for the switching activity of its power estimate.
 
 `timescale 1ns / 1ps
 
@@ -10,6 +10,7 @@ module sar_ctrl_activity_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
   logic       cmp;
   logic       track;
   logic       cmp_clk;
@@ -23,7 +24,7 @@ module sar_ctrl_activity_tb;
   sar_ctrl dut (
       .clk    (clk),
       .rst_n  (rst_n),
-      .en     (1'b1),
+      .en     (en),
       .ant_count(2'b00),
       .cmp    (cmp),
       .track  (track),
@@ -74,17 +75,42 @@ module sar_ctrl_activity_tb;
     end
   end
 
+  // STANDBY
+  // Every output holds still in standby, with track and the comparator reset high.
+  int   standby_changes = 0;
+  bit   in_standby = 1'b0;
+  logic [36:0] held;
+
+  always @(posedge clk) begin
+    #100;
+    if (in_standby && ({track, cmp_clk, dp, dn, code, tag, ant_en, valid} !== held || track !== 1'b1))
+      standby_changes++;
+  end
+
   // STIMULUS
+  // With +standby, en falls in the first frame. It is read at the next kept c3 edge, and
+  // two dwells later the converter is surely in standby, where the dump starts.
   initial begin
     string sdf;
     string vcd;
+    bit standby;
     if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut);
     if (!$value$plusargs("vcd=%s", vcd)) vcd = "activity.vcd";
+    standby = $test$plusargs("standby");
 
     repeat (3) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
+
+    if (standby) begin
+      repeat (FRAME_CYCLES / 2) @(posedge clk);
+      #50 en = 1'b0;
+      repeat (FRAME_CYCLES) @(posedge clk);
+      #100;
+      held = {track, cmp_clk, dp, dn, code, tag, ant_en, valid};
+      in_standby = 1'b1;
+    end
 
     // The dump runs from c0 of the first conversion to just after the c0 edge
     // that loads the last kept code, so it holds whole conversions.
@@ -93,8 +119,14 @@ module sar_ctrl_activity_tb;
     repeat (FRAMES * FRAME_CYCLES) @(posedge clk);
     #150;
 
-    $display("activity: %0d valid codes, %0d wrong", valids, code_errors);
-    if (valids != FRAMES * 4 || code_errors != 0) $fatal(1, "sar_ctrl_activity_tb failed");
+    if (standby) begin
+      $display("standby: %0d valid codes before it, %0d changes of an output in it", valids, standby_changes);
+      if (valids == 0 || code_errors != 0 || standby_changes != 0 || track !== 1'b1 || valid !== 1'b0)
+        $fatal(1, "sar_ctrl_activity_tb failed in standby");
+    end else begin
+      $display("activity: %0d valid codes, %0d wrong", valids, code_errors);
+      if (valids != FRAMES * 4 || code_errors != 0) $fatal(1, "sar_ctrl_activity_tb failed");
+    end
     $finish;
   end
 
