@@ -89,7 +89,7 @@ module sar_ctrl #(
   //   clk_late    edges ending c7..c10, for decisions 4..1
   //   clk_ring    the ring, the count, the next conversion's kind and the sample tag:
   //               the kept c3 edge, below clk_early
-  //   each bit    dp[k] and dn[k]: the edge of decision k alone, below its group
+  //   each bit    dp[k] and dn[k]: the one edge that decides bit k, below its group
   logic clk_run, clk_phase, clk_word, clk_early, clk_late, clk_ring;
 
   assign stopped = cycle[2] && !cycle[1];

@@ -42,14 +42,25 @@ def copy_reports(tmp_path):
 # KNOWN ANSWERS OF A ROUTED RUN
 def test_figures_of_the_recorded_run():
     result = figures.figures(REPORTS)
-    assert result["setup_slack_slow_ns"] == pytest.approx(9.6137, abs=1e-4)
-    assert result["hold_slack_slow_ns"] == pytest.approx(0.3800, abs=1e-4)
-    assert result["setup_slack_fast_ns"] == pytest.approx(9.8421, abs=1e-4)
-    assert result["hold_slack_fast_ns"] == pytest.approx(0.1315, abs=1e-4)
+    assert result["setup_slack_slow_ns"] == pytest.approx(9.7151, abs=1e-4)
+    assert result["hold_slack_slow_ns"] == pytest.approx(0.3216, abs=1e-4)
+    assert result["setup_slack_fast_ns"] == pytest.approx(9.8823, abs=1e-4)
+    assert result["hold_slack_fast_ns"] == pytest.approx(0.0995, abs=1e-4)
     assert result["violations"] == 0
-    assert result["cells"] == 249
-    assert result["area_um2"] == pytest.approx(4131.389, abs=1e-3)
-    assert result["logic_power_uw"] == pytest.approx(10.040, abs=1e-3)
+    assert result["cells"] == 191
+    assert result["area_um2"] == pytest.approx(4231.181, abs=1e-3)
+    assert result["icg_setup_slack_slow_ns"] == pytest.approx(414.926, abs=1e-3)
+    assert result["icg_hold_slack_slow_ns"] == pytest.approx(0.3216, abs=1e-4)
+    assert result["icg_setup_slack_fast_ns"] == pytest.approx(415.822, abs=1e-3)
+    assert result["icg_hold_slack_fast_ns"] == pytest.approx(0.0995, abs=1e-4)
+    assert result["logic_power_uw"] == pytest.approx(3.6591, abs=1e-4)
+    assert result["flip_flops"] == 51
+    assert result["clock_gates"] == 15
+    assert result["flip_flops_clk"] == 4
+    assert result["flip_flops_gate_run"] == 4
+    assert result["flip_flops_gate_word"] == 12
+    assert result["standby_power_uw"] == pytest.approx(0.75555, abs=1e-5)
+    assert result["leakage_uw"] == pytest.approx(0.05396, abs=1e-5)
 
 
 def test_violations_add_drc_antenna_and_unrouted_nets(tmp_path):
@@ -80,7 +91,8 @@ def test_negative_slack_keeps_its_sign():
 
 
 def test_slack_whose_state_contradicts_its_sign_fails():
-    text = case("timing_slow.setup").replace("9.6137   slack (MET)", "-9.6137   slack (MET)")
+    text = re.sub(r"(?m)^([ \t]*)(\d\S*)([ \t]+slack \(MET\))", r"\1-\2\3", case("timing_slow.setup"), count=1)
+    assert "-" in re.search(r"(?m)^.*slack \(MET\)", text).group(0)
     with pytest.raises(FlowReportError):
         figures.worst_slack(text, "max", "slow")
 
@@ -132,7 +144,7 @@ def test_checks_report_missing_a_count_fails():
 
 
 def test_power_is_the_total_in_microwatts():
-    assert figures.total_power_w(case("power.rpt"), case("power.log")) * 1e6 == pytest.approx(10.040, abs=1e-3)
+    assert figures.total_power_w(case("power.rpt"), case("power.log")) * 1e6 == pytest.approx(3.6591, abs=1e-4)
 
 
 def test_power_without_vcd_activity_fails():
@@ -141,9 +153,150 @@ def test_power_without_vcd_activity_fails():
 
 
 def test_power_total_that_is_not_its_sum_fails():
-    text = case("power.rpt").replace("1.0040e-05 100.0%", "2.0080e-05 100.0%")
+    text = case("power.rpt").replace("3.6591e-06 100.0%", "7.3182e-06 100.0%")
     with pytest.raises(FlowReportError):
         figures.total_power_w(text, case("power.log"))
+
+
+# CLOCK DOMAINS
+NETLIST = """module small (clk, d, q);
+ input clk;
+ input d;
+ output [2:0] q;
+
+ sg13g2_buf_1 root (.A(clk),
+    .X(clk_root));
+ sg13g2_dfrbpq_1 \\free$_DFF_  (.CLK(clk_root),
+    .D(d),
+    .Q(q[0]));
+ sg13g2_lgcp_1 \\outer[1]_latch_and  (.CLK(clk_root),
+    .GATE(d),
+    .GCLK(clk_outer));
+ sg13g2_buf_1 fanout (.A(clk_outer),
+    .X(clk_outer_buffered));
+ sg13g2_dfrbpq_1 \\first[0]  (.CLK(clk_outer_buffered),
+    .D(d),
+    .Q(q[1]));
+ sg13g2_lgcp_1 inner_latch_and (.CLK(clk_outer),
+    .GATE(d),
+    .GCLK(clk_inner));
+ sg13g2_dfrbpq_1 second (.CLK(clk_inner),
+    .D(d),
+    .Q(q[2]));
+ sg13g2_dfrbpq_1 third (.CLK(clk_inner_alias),
+    .D(d),
+    .Q(unused));
+ assign clk_inner_alias = clk_inner;
+endmodule
+"""
+
+
+def test_clock_domains_of_a_small_netlist():
+    counts, gates = figures.clock_domains(NETLIST)
+    assert counts == {"clk": 1, "outer_1": 1, "inner": 2}
+    assert sorted(gates) == ["inner", "outer_1"]
+
+
+def test_clock_domains_of_the_recorded_run():
+    counts, gates = figures.clock_domains(case("sar_ctrl_routed.v"))
+    assert len(gates) == 15
+    assert counts["clk"] == 4 and counts["gate_run"] == 4 and counts["gate_phase"] == 3
+    assert counts["gate_word"] == 12 and counts["gate_ring"] == 10
+    assert counts["gate_early"] == 0 and counts["gate_late"] == 0
+    assert all(counts[f"bits_{bit}_gate"] == 2 for bit in range(9))
+    assert sum(counts.values()) == 51
+
+
+def test_flip_flop_clocked_by_logic_fails():
+    text = NETLIST.replace(" sg13g2_buf_1 fanout (.A(clk_outer),", " sg13g2_and2_1 fanout (.A(clk_outer),")
+    with pytest.raises(FlowReportError):
+        figures.clock_domains(text)
+
+
+def test_flip_flop_clocked_from_an_undriven_net_fails():
+    with pytest.raises(FlowReportError):
+        figures.clock_domains(NETLIST.replace(".CLK(clk_inner),", ".CLK(clk_nowhere),"))
+
+
+def test_netlist_cut_short_fails():
+    text = case("sar_ctrl_routed.v")
+    with pytest.raises(FlowReportError):
+        figures.clock_domains(text[: len(text) // 2])
+
+
+def test_netlist_without_flip_flops_fails():
+    text = "\n".join(line for line in NETLIST.splitlines() if "dfrbpq" not in line)
+    with pytest.raises(FlowReportError):
+        figures.clock_domains(text.replace(".Q(", ".QX("))
+
+
+# CLOCK-GATING CHECKS
+GATES = figures.clock_domains(case("sar_ctrl_routed.v"))[1]
+
+
+def two_gate_paths(report, first_slack, second_slack):
+    head, blocks = paths(case(report))
+    pair = [with_slack(blocks[0], first_slack), with_slack(blocks[1], second_slack)]
+    names = [figures.domain_name(re.search(r"^Endpoint: (\S+)", block, re.M).group(1)) for block in blocks[:2]]
+    return head, pair, names
+
+
+@pytest.mark.parametrize("report", ["timing_slow.icg_setup", "timing_fast.icg_setup", "timing_slow.icg_hold",
+                                    "timing_fast.icg_hold"])
+def test_gate_slack_is_the_worst_in_either_order(report):
+    head, pair, names = two_gate_paths(report, 0.42, 0.17)
+    delay = "max" if report.endswith("setup") else "min"
+    corner = report.split("_")[1].split(".")[0]
+    for order in (pair, pair[::-1]):
+        assert figures.gate_slacks(head + "\n" + "".join(order), delay, corner, names) == pytest.approx(0.17)
+
+
+def test_gate_slacks_of_the_recorded_run():
+    assert figures.gate_slacks(case("timing_fast.icg_hold"), "min", "fast", GATES) == pytest.approx(0.0995, abs=1e-4)
+    assert figures.gate_slacks(case("timing_slow.icg_setup"), "max", "slow", GATES) == pytest.approx(414.926, abs=1e-3)
+
+
+def test_gate_report_missing_a_gate_fails():
+    head, blocks = paths(case("timing_slow.icg_hold"))
+    with pytest.raises(FlowReportError):
+        figures.gate_slacks(head + "\n" + "".join(blocks[1:]), "min", "slow", GATES)
+
+
+def test_gate_report_holding_a_flip_flop_path_fails():
+    head, blocks = paths(case("timing_slow.icg_hold"))
+    _, flop_paths = paths(case("timing_slow.hold"))
+    flop = next(block for block in flop_paths if "clock gating-check" not in block)
+    with pytest.raises(FlowReportError):
+        figures.gate_slacks(head + "\n" + "".join(blocks) + flop, "min", "slow", GATES)
+
+
+def test_gate_report_of_the_other_corner_fails():
+    with pytest.raises(FlowReportError):
+        figures.gate_slacks(case("timing_fast.icg_setup"), "max", "slow", GATES)
+
+
+def test_garbled_gate_report_fails():
+    text = case("timing_slow.icg_setup")
+    with pytest.raises(FlowReportError):
+        figures.gate_slacks(text[: text.rindex("slack (MET)") - 20], "max", "slow", GATES)
+
+
+# STANDBY
+def test_standby_power_and_leakage():
+    internal, switching, leakage, total = figures.power_parts_w(case("power_standby.rpt"), case("power_standby.log"))
+    assert total * 1e6 == pytest.approx(0.75555, abs=1e-5)
+    assert leakage * 1e6 == pytest.approx(0.05396, abs=1e-5)
+
+
+def test_standby_power_without_activity_fails():
+    with pytest.raises(FlowReportError):
+        figures.power_parts_w(case("power_standby.rpt"), "[INFO ORD-0030] Using 2 thread(s).\n")
+
+
+def test_standby_report_without_leakage_fails():
+    text = case("power_standby.rpt").replace("5.3960e-08 7.5555e-07", "0.0000e+00 7.0159e-07")
+    with pytest.raises(FlowReportError):
+        figures.power_parts_w(text, case("power_standby.log"))
 
 
 # COMMAND LINE
@@ -156,12 +309,15 @@ def test_main_prints_every_figure():
     done = run(REPORTS)
     assert done.returncode == 0, done.stderr
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-                 "violations", "cells", "area_um2", "logic_power_uw"):
+                 "violations", "cells", "area_um2", "logic_power_uw", "icg_setup_slack_slow_ns", "icg_hold_slack_slow_ns",
+                 "icg_setup_slack_fast_ns", "icg_hold_slack_fast_ns", "flip_flops", "clock_gates", "flip_flops_clk",
+                 "flip_flops_gate_run", "standby_power_uw", "leakage_uw"):
         assert re.search(rf"^{name} = \S+$", done.stdout, re.M), name
-    assert "hold_slack_fast_ns = 0.1315" in done.stdout
+    assert "hold_slack_fast_ns = 0.0995" in done.stdout
 
 
-@pytest.mark.parametrize("missing", ["timing_fast.hold", "route_drc.rpt", "checks.rpt", "power.rpt"])
+@pytest.mark.parametrize("missing", ["timing_fast.hold", "route_drc.rpt", "checks.rpt", "power.rpt", "timing_slow.icg_setup",
+                                     "timing_fast.icg_hold", "sar_ctrl_routed.v", "power_standby.rpt", "power_standby.log"])
 def test_main_fails_on_a_missing_report(tmp_path, missing):
     folder = copy_reports(tmp_path)
     os.remove(folder / missing)
