@@ -78,6 +78,7 @@ Attempts 1 to 3 are the runs before this work. The committed state of attempt 3 
 | 6 | 5, with two group gates, exact picks, the word gate below the phase gate, the ring gate below the early gate and the sample tag on the ring clock | 3.66 (kept) |
 | 6b | 6, with CORE_UTILIZATION 50 and PLACE_DENSITY 0.8 | 3.67 |
 | 6c | 6, with HOLD_SLACK_MARGIN 0.05 | 3.61 |
+| 7 | 6, with the counter split into a low Gray half on every edge and a high half behind a gate of its own | 3.80 |
 
 Notes on the attempts:
 
@@ -85,6 +86,7 @@ Notes on the attempts:
 - Two groups instead of three take one gate off clk_run. Each bit gate then sees four or five edges instead of three, which by estimate costs less than the third group gate.
 - Placement density and utilization barely matter at this size, so the defaults stay.
 - A hold margin of 0.05 ns saves nine hold buffers (0.05 uW) but leaves 0.066 ns of hold slack at the fast corner. The margin stays at 0.1 ns.
+- The split counter of attempt 7 took 0.19 uW off the counter's flip-flops, but its new gate drew 0.087 uW, the other gates 0.09 uW more and the decode logic 0.12 uW more. The high half changes some 0.2 ns after the low half, because it is clocked behind one more gate, so the decodes of the whole count pass through codes in between. Those pulses reach the gates' latches while they are transparent. Attempt 6 stays.
 - Removing the port buffers is possible because every output goes to a buffer or gate input of the analog core at the boundary (the SDC's 15 fF load), and every input comes from one.
 
 ## dn keeps its flip-flops
@@ -110,4 +112,4 @@ With a planted difference (the run gate's enable without `valid`, so valid stays
 
 - Standby draws leakage plus 0.70 uW, not the plan's 0.5 uW, for the reason given above.
 - The co-simulation bench (slots4) was not rerun with the new RTL. The co-simulation library builds, and the port comparison in Verilator shows no difference.
-- Going lower would need the counter split into a fast part of two flip-flops and a slow part behind a gate of its own, about 0.15 uW by estimate, with every decode reworked.
+- Going lower needs fewer flip-flops on every edge. The four synchronizer flip-flops and the four of the counter take 1.3 uW of the 3.66 uW, and splitting the counter did not pay (attempt 7).
