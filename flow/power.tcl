@@ -5,4 +5,8 @@ read_spef $::env(FLOW_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
 read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY_VCD)
-report_power -digits 4 > $::env(POWER_REPORT)
+# The report names its library first, so a report of another corner is refused.
+set file [open $::env(POWER_REPORT) w]
+puts $file "library [get_name [lindex [get_libs *] 0]]"
+close $file
+report_power -digits 4 >> $::env(POWER_REPORT)
