@@ -1,6 +1,6 @@
 # Logic power of sar_ctrl
 
-sar_ctrl now draws 3.66 uW at 2.4 MHz in four-antenna use, routed, at typical Liberty with the switching of a gate-level run of the routed netlist. That is below the 4 uW target of R4-3 and B-4. Before clock gating it drew 10.0 uW, and the first gated version 5.2 uW.
+sar_ctrl now draws 3.80 uW at 2.4 MHz in four-antenna use, routed, at typical Liberty with the switching of a gate-level run of the routed netlist (`make flow` on commit 9cc1769). That is below the 4 uW target of R4-3 and B-4. Before clock gating it drew 10.0 uW, and the first gated version 5.2 uW. The attempts below were run before the one-antenna reload started a blanking conversion (one more comparison on the ring's enable), and after that change the same flow gives 3.80 uW with 193 cells, against 3.66 uW with 191.
 
 ## Clock structure
 
@@ -29,7 +29,7 @@ Every gate also passes the clock while the synchronized reset is low, so the co-
 
 ## Results
 
-Figures of `make flow` (build/flow), four-antenna use:
+Figures of `make flow` of attempt 6, before the one-antenna reload change, four-antenna use (the datasheet gives those of the CI run):
 
 | figure | value |
 |---|---|
@@ -75,7 +75,7 @@ Attempts 1 to 3 are the runs before this work. The committed state of attempt 3 
 | 4 | bits cleared through track_q, one gate per bit below three group gates, picks read from one or two counter bits, Gray counter | 4.37 |
 | 5 | 4, with the free clock from one root buf_1 (leaf buffers and dummy load removed) and the ports not buffered | 4.08 |
 | 5b | 4, with CORE_UTILIZATION 50 and PLACE_DENSITY 0.8 | 4.33 |
-| 6 | 5, with two group gates, exact picks, the word gate below the phase gate, the ring gate below the early gate and the sample tag on the ring clock | 3.66 (kept) |
+| 6 | 5, with two group gates, exact picks, the word gate below the phase gate, the ring gate below the early gate and the sample tag on the ring clock | 3.66 (kept; 3.80 with the one-antenna reload) |
 | 6b | 6, with CORE_UTILIZATION 50 and PLACE_DENSITY 0.8 | 3.67 |
 | 6c | 6, with HOLD_SLACK_MARGIN 0.05 | 3.61 |
 | 7 | 6, with the counter split into a low Gray half on every edge and a high half behind a gate of its own | 3.80 |
@@ -111,5 +111,4 @@ With a planted difference (the run gate's enable without `valid`, so valid stays
 ## Open points
 
 - Standby draws leakage plus 0.70 uW, not the plan's 0.5 uW, for the reason given above.
-- The co-simulation bench (slots4) was not rerun with the new RTL. The co-simulation library builds, and the port comparison in Verilator shows no difference.
 - Going lower needs fewer flip-flops on every edge. The four synchronizer flip-flops and the four of the counter take 1.3 uW of the 3.66 uW, and splitting the counter did not pay (attempt 7).
