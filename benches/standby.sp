@@ -4,10 +4,10 @@ ortolan-slot standby with the clock running
 .include modes_run.inc
 
 * MODE
-* Four antennas. en falls at 17.05 us, between clock edges, during the kept conversion of
-* antenna 1 (conversion 3), and is read low at its c3 edge (18017 ns). The converter stops after
-* that conversion, whose valid ends at 22184 ns, and stays in standby to the end of the run.
-ven en_source 0 pwl(0 {vdd} 17050n {vdd} 17050.1n 0)
+* Four antennas. en falls at 7.05 us, between clock edges, during the kept conversion of
+* antenna 0 (conversion 1), and is read low at its c3 edge (8017 ns). The converter stops after
+* that conversion, whose valid ends at 12184 ns, and stays in standby to the end of the run.
+ven en_source 0 pwl(0 {vdd} 7050n {vdd} 7050.1n 0)
 vcount1 ant_count1 0 0
 vcount0 ant_count0 0 0
 
@@ -24,7 +24,7 @@ bmixn mixer_n 0 v = {vcm} - 0.5*(diff0*v(ant_en0) + diff1*v(ant_en1) + diff2*v(a
 .control
 * One analysis only: in batch mode a .tran card would run a second time. tmax keeps steps between edges.
 * The window of the post script ends 12.3 us after the last valid.
-tran 1n 35u 0 20n
+tran 1n 25u 0 20n
 let track = v(xadc.track_a)
 let cmp_clk = v(xadc.cmp_clk_a)
 let valid = v(valid)

@@ -49,7 +49,7 @@ def limit(row):
 
 
 CONFIGS = ("signoff/ortolan_slot.toml", "signoff/cdac.toml", "signoff/comparator.toml", "signoff/sample_tg.toml",
-           "signoff/cdac_driver.toml", "signoff/sr_latch.toml")
+           "signoff/cdac_driver.toml", "signoff/sr_latch.toml", "signoff/late_join.toml")
 
 
 def source(row, config):

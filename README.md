@@ -1,6 +1,6 @@
 # ortolan-slot
 
-ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are taken apart in code. Each conversion takes twelve clock cycles of 2.4 MHz, two of them tracking. The conversion controller is also the slot sequencer. Its modulo-four ring counter drives the four antenna enables, every dwell spends one conversion on blanking and one on a kept code, and every kept code carries a tag naming its antenna, so each antenna is sampled at 25 kS/s.
+ortolan-slot is a 10-bit, 200 kS/s differential SAR ADC for IHP SG13G2. It is the shared converter of a four-antenna SMILE receiver: one converter samples every antenna slot of the time-multiplexed baseband, and the slots are taken apart in code. Each conversion takes twelve clock cycles of 2.4 MHz, two of them tracking. The conversion controller is also the slot sequencer. Its modulo-four ring counter drives the four antenna enables, every dwell spends one conversion on blanking and one on a kept code, and every kept code carries a tag naming its antenna, so each antenna is sampled at 25 kS/s. The same converter also serves two antennas or one (then every conversion is kept, at 200 kS/s), and stops in a standby mode with its registers' clocks gated.
 
 The input is sampled on the top plates of two binary cap_cmim arrays of 511 switched units a side (256C down to 1C) with monotonic switching. There is no terminating unit: the top plate's own parasitic stands in for it. Each side also has a late node, which carries 1, 1/2, 1/4 and 0.135 of a unit driven with bits 8 to 5, and the comparator's input. The late node is held at avdd while tracking and joins the top plate through a transmission gate about a nanosecond after the sampling instant, so its weight adds to the upper bits without being charged to the input. This cancels the gain error that the top plate's parasitic would otherwise leave. The comparator is a StrongARM latch with a PMOS input pair, because its common mode falls from 0.6 V to about 0.2 V during a conversion, followed by an SR latch of input inverters and a cross-coupled NAND pair. A keeper of tens of nA defines its tail in every phase, and a slow two-inverter buffer clocks it, so no edge inside it is faster than a few hundred ps. Every analog leaf is drawn in Magic and simulated from its extraction. The logic is synthesisable SystemVerilog on sg13g2_stdcell and is co-simulated with the transistors through ngspice d_cosim and Verilator. Every net between the logic and an analog block passes a kit stdcell simulated as transistors.
 
@@ -97,7 +97,7 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | command | does |
 |---|---|
 | `make slots4` | the main job: the whole converter converting four slots at tt, printing the kept codes and tags |
-| `make test` | the tests of the project's measurement code, the logic testbench in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+| `make test` | the tests of the project's measurement code, the logic testbench and the port comparison of sar_ctrl with its reference in Icarus, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs what CI needs (pytest and NumPy from PyPI, Icarus Verilog from Debian where it is missing), calls `make test` and prints its own wall time. `signoff run` spreads each configuration's benches, corners, seeds and faults over the machine's cores. The configurations run one after the other: each drawn leaf's takes 5 to 15 s, and the converter's about 26 minutes on 8 cores. Its longest runs are the model bench (up to 5.4 minutes a corner, a transistor four-slot run included), slots4 (up to 4.3 minutes a corner), and slots4_ends and overrange (up to 3.2 minutes a corner each), and its faults rerun model_dnl's 16 seeds, slot_memory and rtl_bench. `make test` prints the time of every bench.
 
@@ -111,7 +111,8 @@ Both commands build everything from source (xschem netlists, the Verilator co-si
 | `make slots4_tolerance` | slots4 at TOLERANCE_CORNER (tt) with the default charge tolerance and with 1e-16, timed |
 | `make plots` | draws the datasheet's curves from the folder of the last `make test`, installing matplotlib where it is missing |
 | `make model` | the chip-level model in Verilator, which the model benches run |
-| `make flow`, `make rtl_reset` | the stock OpenROAD flow of sar_ctrl, and the reset test with its own routed netlist |
+| `make flow`, `make rtl_reset` | the stock OpenROAD flow of sar_ctrl with its power in use and in standby, and the reset test with its own routed netlist |
+| `make rtl_equiv`, `make rtl_equiv_verilator` | sar_ctrl against its reference (`tb/sar_ctrl_ref.sv`) at every output before every clock edge, under 200,000 cycles of random resets, enables, counts and decisions, in Icarus or in Verilator |
 
 The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Magic, Netgen, KLayout with its Python module, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -121,12 +122,12 @@ The project needs these tools: ngspice 45 with d_cosim and vlnggen, xschem, Magi
 |---|---|
 | `xschem/` | leaf cells (sample_tg, cdac, cdac_driver, comparator, sr_latch, late_join) with symbols, and the generators of the two large schematics |
 | `spice/` | `sar_core.spice` with its estimated wire loads, one section per block, and `ortolan_slot.spice`, the converter with the logic in co-simulation |
-| `layout/` | one Magic script a drawn leaf (cdac, comparator, sample_tg, cdac_driver, sr_latch, late_join), the flat extraction script of the gate, their make rules, and the second extraction (`kpex.mk`, `kpex_caps.py`) |
-| `rtl/` | `sar_ctrl.sv`, the co-simulation wrapper and its make rules |
+| `layout/` | one Magic script a drawn leaf (cdac, comparator, sample_tg, cdac_driver, sr_latch, late_join) with their shared drawing helpers in `lib/`, the flat extraction script of the gate, their make rules, and the second extraction (`kpex.mk`, `kpex_caps.py`) |
+| `rtl/` | `sar_ctrl.sv` with its clock gate (`clock_gate.sv`, the kit's sg13g2_lgcp_1 in synthesis) and its bottom-plate bit (`decision_bit.sv`), the co-simulation wrapper and its make rules |
 | `model/` | the real-number model of the analog core and the chip-level model around sar_ctrl, their characterization, and the model benches with their SNDR and code-density measurements |
-| `tb/` | the Icarus testbench of sar_ctrl, the logic bench around the model (rtl_bench), the reset test and the activity run of the flow |
+| `tb/` | the Icarus testbench of sar_ctrl, the logic bench around the model (rtl_bench), the port comparison with its reference, the reset test and the activity run of the flow |
 | `flow/` | the stock OpenROAD flow of sar_ctrl: configuration, constraints, the script that runs it and reads its reports |
 | `benches/` | ngspice decks, their Python readers, and the generator of the front-end decks |
 | `signoff/` | the configuration of the converter, one of kind analog for each drawn leaf, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, and the planted faults under `tests/faults/` |
-| `doc/` | the datasheet, the design review, the runs at the crossings, the notes on design failures under `doc/failures/`, and the plots with `plots.py` and `layout_plot.py`, which draw them |
+| `doc/` | the datasheet, the design review, the runs at the crossings, the mode benches' runs off the corners, the logic's power attempts, the notes on design failures under `doc/failures/`, and the plots with `plots.py` and `layout_plot.py`, which draw them |

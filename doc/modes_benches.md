@@ -20,7 +20,7 @@ ant_count is 01 from the start and falls to 00 20 ns after the c5 edge of conver
 
 ## Standby
 
-en falls at 17.05 us, between clock edges, during the kept conversion of antenna 1, and is read low at its c3 edge. The converter then stops after that conversion's valid (which ends at 22.18 us) with antenna 0 enabled. The currents of avdd, vref and dvdd are averaged over 24 clock cycles (10 us) from 2 us after the fall of the last valid, with the clock running. The post script fails the run unless track and cmp_clk stay high, valid low, antenna 0 alone enabled, and code and tag unchanged through the window. dvdd carries only the boundary stdcells here, because the logic itself is co-simulated and draws nothing.
+en falls at 7.05 us, between clock edges, during the kept conversion of antenna 0, and is read low at its c3 edge. The converter then stops after that conversion's valid (which ends at 12.18 us) with antenna 0 enabled. The currents of avdd, vref and dvdd are averaged over 24 clock cycles (10 us) from 2 us after the fall of the last valid, with the clock running. The post script fails the run unless track and cmp_clk stay high, valid low, antenna 0 alone enabled, and code and tag unchanged through the window. dvdd carries only the boundary stdcells here, because the logic itself is co-simulated and draws nothing.
 
 ## Results at the corners
 
@@ -38,7 +38,7 @@ Every run reached its end. Folders are under `build/modes_benches/`, named BENCH
 | standby_dvdd_uw | 0.055 | 0.036 | 0.030 | 0.483 |
 | code_error_lsb, tag_errors, sequence_errors (count change) | 0, 0, 0 | | | |
 
-The one-antenna kept codes are 512, 512, 512, 1023, 512, 0, 512 at every corner, and the count change keeps 961, 961, 67, 961, 961, 67, 602, 381 with tags 0, 0, 1, 0, 0, 1, 2, 3. Standby holds code 67 and tag 1, the last kept conversion. Standby is highest at fast_hot, where the analog core leaks 69 nW of its 100 nW target.
+The one-antenna kept codes are 512, 512, 512, 1023, 512, 0, 512 at every corner, and the count change keeps 961, 961, 67, 961, 961, 67, 602, 381 with tags 0, 0, 1, 0, 0, 1, 2, 3. Standby holds code 961 and tag 0, the last kept conversion. Standby is highest at fast_hot, where the analog core leaks 69 nW of its 100 nW target.
 
 These runs use the co-simulation library built from the merged logic of commit 9cc1769 (one gate per decision bit, Gray-coded counter). A first set on the library of the commit before (cf68d1d) printed the same figures to every printed digit, and is kept in `build/modes_benches/old_logic/`. One run of that set, standby at fast_hot with reltol 5e-5, did not start, because the library was being rebuilt when ngspice loaded it ("d_cosim failed to load simulation binary").
 
