@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from modes import conversions, expected_sequence, kept_line, sequence_errors  # noqa: E402
-from slots4 import ANTENNAS, CODES, MISSING_CODE_ERROR  # noqa: E402
+from slots4 import ANTENNAS, CODES, MISSING_CODE_ERROR, judge_kept  # noqa: E402
 from waveforms import WaveformError, column, figure, read_wrdata  # noqa: E402
 
 
@@ -35,16 +35,7 @@ def analyse(table, vdd, codes=CODES):
     if any(abs(entry["sample"] + period - change) < period / 4 for entry in entries):
         raise WaveformError(f"the count changes at {change * 1e6:.3f} us, on a c3 edge")
 
-    errors, tag_errors = [], 0
-    for entry in entries:
-        if not entry["kept"]:
-            continue
-        if entry["antenna"] is None:
-            errors.append(MISSING_CODE_ERROR)
-            tag_errors += 1
-            continue
-        errors.append(abs(entry["code"] - codes[entry["antenna"]]))
-        tag_errors += entry["tag"] != entry["antenna"]
+    errors, tag_errors = judge_kept([entry for entry in entries if entry["kept"]], codes)
     after = {entry["antenna"] for entry in entries if entry["kept"] and entry["sample"] > reading}
     missing = [antenna for antenna in range(ANTENNAS) if antenna not in after]
     errors += [MISSING_CODE_ERROR] * len(missing)

@@ -40,6 +40,20 @@ def plates(table, sample, period):
     return sampled, residue
 
 
+def judge_kept(entries, codes):
+    """Code errors against the code of the antenna enabled at each sample, and tag errors. An entry
+    sampled with no one-hot enable counts as a full-scale miss and a wrong tag."""
+    errors, tag_errors = [], 0
+    for entry in entries:
+        if entry["antenna"] is None:
+            errors.append(MISSING_CODE_ERROR)
+            tag_errors += 1
+            continue
+        errors.append(abs(entry["code"] - codes[entry["antenna"]]))
+        tag_errors += entry["tag"] != entry["antenna"]
+    return errors, tag_errors
+
+
 def analyse(table, vdd, vref, codes=CODES):
     level = vdd / 2
     time = table["time"] if "time" in table else column(table, "time")
@@ -71,15 +85,11 @@ def analyse(table, vdd, vref, codes=CODES):
         kept.append({"sample": sample, "antenna": antenna, "sampled": sampled, "residue": residue,
                      "code": bits(table, "code", 10, read, level), "tag": bits(table, "tag", 2, read, level)})
 
-    errors, tag_errors, per_antenna = [], 0, {}
+    errors, tag_errors = judge_kept(kept[:ANTENNAS], codes)
+    per_antenna = {}
     for entry in kept[:ANTENNAS]:
-        if entry["antenna"] is None:
-            errors.append(MISSING_CODE_ERROR)
-            tag_errors += 1
-            continue
-        errors.append(abs(entry["code"] - codes[entry["antenna"]]))
-        tag_errors += entry["tag"] != entry["antenna"]
-        per_antenna.setdefault(entry["antenna"], entry["code"])
+        if entry["antenna"] is not None:
+            per_antenna.setdefault(entry["antenna"], entry["code"])
     errors += [MISSING_CODE_ERROR] * (ANTENNAS - len(kept))
     tag_errors += ANTENNAS - min(len(kept), ANTENNAS)
 

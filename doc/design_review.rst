@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1, R4-2, B-1, B-5, B-m1, B-m3; R4-3, B-2 to B-4 and B-m2 belong to the modes and the logic's power, which are not built yet). A fifth took the drawn leaves, ran a clean clone on another host, held-out four-slot sets and a second extraction, and read the plan for convergence and gain by late weights (R5-1 to R5-5, C-1, C-3, C-4, C-m1 to C-m3; C-2 and C-m4 belong to the assembled core and the reference buffer, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
+The plan was reviewed before any design work by readers who had only the specification, the locked limits and the plan. Each worked concrete cases by hand and reported only faults that a case could show. A second reading of the plan and the specification, with no simulation, added three cases (R2-1 to R2-3). A third reading took the first converter's netlists, waveforms and pending list and the plan of the drawn array, and added R3-1 to R3-7 and DA-1 to DA-6. A fourth took the specification as built, ran four slots near the ends of the range and overrange slots on the extracted array, and read the plan for the gain and the drawn leaves (R4-1 to R4-3, B-1 to B-5, B-m1 to B-m3; R4-3, B-2 to B-4 and B-m2 were run once the modes and the logic's clock gating were built). A fifth took the drawn leaves, ran a clean clone on another host, held-out four-slot sets and a second extraction, and read the plan for convergence and gain by late weights (R5-1 to R5-5, C-1, C-3, C-4, C-m1 to C-m3; C-2 and C-m4 belong to the assembled core and the reference buffer, which are not built yet). The plan was fixed where a case held, and the table keeps each case with its present result.
 
-Results name their bench. The rows R5-1 to C-m3, and the updated results of R4-1, R4-2, B-1 and B-m3, come from the clean-clone CI run of commit aeb6cc3, with every leaf drawn, the late_join leaf among them, and the boundary stdcells from the kit's SPICE netlists. Unless a seed or another netlist is named, the other rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
+Results name their bench. The rows R4-3, B-2 to B-4 and B-m2 come from the clean-clone CI run of commit 08c548d, where the logic has its modes and clock gates. The rows R5-1 to C-m3, and the updated results of R4-1, R4-2, B-1 and B-m3, come from the clean-clone CI run of commit aeb6cc3, with every leaf drawn, the late_join leaf among them, and the boundary stdcells from the kit's SPICE netlists. Unless a seed or another netlist is named, the other rows R4-1 to B-m3 come from the CI run of ``signoff run`` on ``signoff/ortolan_slot.toml`` with nominal devices, in which every analog leaf is drawn and simulated from its extraction (the sampling gate from the project's own, see B-m1), with estimated wire loads on the nets between the leaves. The rows DR-1 to DA-6 keep the figures of the earlier CI run (1519 s), in which only the array was drawn, except where a row says otherwise; the datasheet holds every row of the present run.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ Results name their bench. The rows R5-1 to C-m3, and the updated results of R4-1
      - A fault written into the array's schematic reaches no simulation once the extracted array is put back.
      - serious
      - The model's circuit fault moves to a block that stays schematic and that the model characterizes: a comparator input device at a tenth of its width.
-     - The [[fault]] comparator_sizing draws M1 at 0.22 um. Its offset reads -193 mV at 0.6 V and -282 mV at 0.2 V common mode at tt, and model_dnl reads |DNL| 57 LSB with 138 missing codes on that characterization, against 0.47 LSB for the design.
+     - The [[fault]] comparator_sizing draws M1 at 0.22 um. Its offset reads -193 mV at 0.6 V and -282 mV at 0.2 V common mode at tt, and model_dnl reads a largest DNL of 57 LSB with 138 missing codes on that characterization, against 0.47 LSB for the design.
    * - DA-2
      - Coupling between top_p and top_n counts twice in the gain.
      - serious
@@ -207,7 +207,7 @@ Results name their bench. The rows R5-1 to C-m3, and the updated results of R4-1
    * - C-1
      - With late weights the gain row, (C_samp - 512 Cu) / 512 Cu, cannot see the correction.
      - serious
-     - The row is |C_samp / (W_fs x 512/511) - 1|, with W_fs the full-scale weight, main and late weights of bits 8 to 0, taken through the join gates in sar_core. The converted figure from the end codes of slots4_ends stays beside it.
+     - The row is ``|C_samp / (W_fs x 512/511) - 1|``, with W_fs the full-scale weight, main and late weights of bits 8 to 0, taken through the join gates in sar_core. The converted figure from the end codes of slots4_ends stays beside it.
      - ``topplate_cap`` prints C_samp, W_fs, the late weights, the join gates' top side and the late node at every corner (R5-2). ``slots4_ends``: converted gain error 0 / 0 / 0 / 0% and offset error 0 / 0 / 0 / 0 LSB.
    * - C-3
      - "Same codes" under perturbation judges accuracy, not convergence, because kept inputs can lie within microvolts of a transition.
@@ -234,4 +234,30 @@ Results name their bench. The rows R5-1 to C-m3, and the updated results of R4-1
      - minor
      - late_join makes them from track, which rst_n forces through its boundary cell: join = NOR(track, track_d) and hold_b = NAND(track, track_d), with track_d two inverters of L = 1 um later, so the hold switch and the join gate never conduct together.
      - ``slots4`` at ff, 1.08 V, 85 C (four_slots_low_supply) and every run of ``make perturbation`` start with no fallback note.
+   * - R4-3
+     - The logic draws 10.0 uW at 2.4 MHz, eight times the analog core: 6.6 uW of flip-flop internal power over 45 flip-flops and 2.2 uW of clock tree. The Walden figure with the logic is 76 fJ.
+     - serious
+     - Every register is clocked through the kit's clock gate (sg13g2_lgcp_1, allowed in the flow's configuration) on the edges where it may load: a run gate, phase, word, early, late and ring gates, and a gate per decision bit. The counter is Gray-coded, dp and dn clear through their reset pins while track is high, and the clock tree is one root buffer on the free clock. dn keeps its flip-flops, because a dn decoded from the counter would pulse at every decision that sets dp (doc/logic_power.md).
+     - ``flow``: 3.80 uW at typical Liberty against 4 uW (own row logic_power), 3.27 uW at the slow and 4.78 uW at the fast Liberty. The flow counts 51 flip-flops, 8 of them on every edge, in 15 clock domains and prints them with the power. Walden figure at tt 9.7 fJ for the analog core and 36.5 fJ with the logic, 13.9 and 50.4 fJ at fast_hot. ``make rtl_equiv`` compares the ports with the ungated logic over 200,000 random cycles with no mismatch.
+   * - B-2
+     - A mode change read at the c0 boundary comes after the ring moved at c3: antenna 2 enabled for 9 cycles with no conversion, and antenna 0 gets 2 and 14 cycles before its samples against 11 and 23.
+     - serious
+     - ant_count and en are read at the c3 edge of a kept conversion, where the next antenna is chosen. A change enables antenna 0 there and starts a dwell with a blanking conversion.
+     - ``rtl_bench``: 0 failures in 52,831 checks, with ant_count changed at each of the 24 cycles of a dwell, at every cycle for two dwells, and standby entered at each cycle. A reference sequence judges track, valid, the enables, code and tag after every edge, and every sample's enable window (11 cycles before a blanking sample, 23 before a kept one). The planted fault count_immediate, which applies a new count at the next edge, fails it with 4,069 failures. ``count_change`` at tt: codes 0 LSB, tags 0, sequence 0.
+   * - B-3
+     - With the clock gated and en read only at a dwell boundary, the converter never leaves standby, and the reset synchronizer needs free clock edges.
+     - serious
+     - The reset and en synchronizers stay on the free clock, and the run gate opens as soon as the synchronized en rises. Standby logic power is printed against leakage plus about 0.5 uW.
+     - ``rtl_bench``: 26 standby entries and exits, a reset during standby, en low for one cycle at each cycle of a dwell. ``rtl_reset`` on the RTL and on the routed netlist: en low for a dwell then high gives a blanking then a kept conversion on antenna 0, and an rst_n pulse during standby leaves the outputs known and the converter stopped until en rises. ``flow``: 0.76 uW in standby with the clock running, leakage 0.06 uW, over the 0.55 uW stretch row (signoff/pending).
+   * - B-4
+     - After gating 19 flip-flops and removing dn, 17 flip-flops still clock on every edge, and the logic is about 4.5 uW, not 3.
+     - serious
+     - Target 4 uW. Gates hang below other gates, so the decision bits and the ring see only the edges of their group, and 8 flip-flops clock on every edge: the four of the synchronizers and the four of the counter.
+     - ``flow``: 3.80 uW with 51 flip-flops, per clock domain clk 4, gate_run 4, gate_phase 3, gate_word 12, gate_ring 10 and 2 on each bit's gate. Clock-gate slack at the slow corner 414.4 ns setup and 0.32 ns hold, at the fast corner 415.6 and 0.10 ns (own rows, at least 0).
+   * - B-m2
+     - In one-antenna mode the ring never rotates, so a ring that is not one-hot is never reloaded.
+     - minor
+     - With one antenna the ring reloads antenna 0 at every kept c3 edge, and a reload that changes the enables starts a blanking conversion (doc/failures/one_antenna_ring_reload.md).
+     - ``rtl_bench`` forces 0110 in one-antenna mode: the next reading reloads 0001, and no kept sample comes less than 23 cycles after its enable. ``memory_one`` at every corner: slot memory between consecutive kept conversions 0.00008 / 0.0043 / 0.0164 / 0.00003 mV against 0.78 mV, codes and tags right.
+
 Cases worked that held, from the first reading, are a +0.70 V conversion, the first frame after reset, a +0.85 V overrange at slow_cold, a 0.1 LSB input at slow_cold, rst_n released 2 ns before an edge, held-plate leakage at fast_hot, the drivers fed from 1.08 V to 1.32 V logic with their PMOS sources at vref, and the power budget.

@@ -47,7 +47,7 @@ A change of count, and a return from standby, enables antenna 0 and starts with 
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, the drawn blocks and the curves. The summary below comes from one run of `.ci/run` in a fresh clone of commit aeb6cc3 (`signoff run` on every configuration, 1727 s of wall time on 8 cores). "Extracted leaves" means every analog leaf drawn in Magic and simulated from its extraction (the sampling gate from the project's own extraction, see the pending list), with estimated wire loads on the nets between the leaves and the boundary stdcells from the kit's SPICE netlists. "Extracted block" is a leaf alone in its own configuration. Model rows are figures of the real-number model, characterized on the extracted leaves at the same corner and seed.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its run, the power, the model and its error terms, the drawn blocks and the curves. The summary below comes from one run of `.ci/run` in a fresh clone of commit 08c548d (`signoff run` on every configuration, 2257 s of wall time on 8 cores). "Extracted leaves" means every analog leaf drawn in Magic and simulated from its extraction (the sampling gate from the project's own extraction, see the pending list), with estimated wire loads on the nets between the leaves and the boundary stdcells from the kit's SPICE netlists. "Extracted block" is a leaf alone in its own configuration. Model rows are figures of the real-number model, characterized on the extracted leaves at the same corner and seed.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|---|
@@ -57,6 +57,9 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every co
 | overrange then zero (+0.85 V, +0.78 mV, -0.85 V, -0.78 mV) | 3 LSB | 0 | 0 | 0 | 0 | overrange, extracted leaves |
 | tag and sequence errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4, extracted leaves |
 | slot memory | 0.78 mV | 0.00004 | 0.0038 | 0.0151 | 0.00002 | memory, extracted leaves |
+| slot memory between consecutive conversions, one antenna | 0.78 mV | 0.00008 | 0.0043 | 0.0164 | 0.00003 | memory_one, extracted leaves |
+| codes, tags and sequence after a count change from two antennas to four | 3 LSB, 0, 0 | 0, 0, 0 | | | | count_change, extracted leaves |
+| analog power in standby, clock running (own stretch target) | 0.1 uW | 0.001 | 0.001 | 0.0001 | 0.069 | standby, extracted leaves |
 | analog power (avdd and vref) | 5 uW | 1.38 | | | | slots4, extracted leaves |
 | comparator noise at 0.2 V, an estimate from .noise | 0.6 mV rms | 0.27 | 0.28 | 0.19 | 0.35 | comparator_noise, extracted comparator |
 | largest DNL, 16 seeds | 0.9 LSB | 0.49 | | | | model_dnl, model |
@@ -66,9 +69,12 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every co
 | gain and offset error from the end codes (stretch) | 0.3%, 4 LSB | 0, 0 | 0, 0 | 0, 0 | 0, 0 | slots4_ends, extracted leaves |
 | converter offset, 30 seeds (stretch) | 4 LSB | 0.04 to 4.36 | | | | offset, extracted leaves |
 | first decision, 0.4 mV after the opposite decision | 150 ns | 32.2 | 79.3 | 140.1 | 18.9 | decision, extracted comparator and latch |
-| logic bench failures | 0 | 0 of 5625 checks | | | | rtl_bench, model |
+| logic bench failures, modes and changes at every cycle of a dwell included | 0 | 0 of 52,831 checks | | | | rtl_bench, model |
 | unknown outputs after reset, 27 release phases | 0 | 0 | | | | rtl_reset, RTL and routed netlist |
-| setup and hold slack, 5% derate | 0 ns | slow 9.61 and 0.38, fast 9.84 and 0.13 | | | | flow, routed sar_ctrl |
+| setup and hold slack, 5% derate | 0 ns | slow 9.72 and 0.32, fast 9.88 and 0.10 | | | | flow, routed sar_ctrl |
+| clock-gate setup and hold slack | 0 ns | slow 414.4 and 0.32, fast 415.6 and 0.10 | | | | flow, routed sar_ctrl |
+| logic power, four antennas at 2.4 MHz, typical Liberty (own row) | 4 uW | 3.80 | | | | flow, routed sar_ctrl |
+| logic power in standby, clock running (stretch) | 0.55 uW | 0.76 | | | | flow, routed sar_ctrl |
 | routing DRC, antenna and unrouted nets | 0 | 0 | | | | flow, routed sar_ctrl |
 
 The drawn leaves alone, each in its own configuration of kind analog (extracted block):
@@ -82,9 +88,11 @@ The drawn leaves alone, each in its own configuration of kind analog (extracted 
 | sr_latch | 155 um2 | 0 errors, match | input load imbalance, 5% | 0.0001 | 0.0002 | 0.00001 | 0.0001 |
 | late_join | 464 um2 | 0 errors, match | join gates' top side, 3.5 fF | 2.30 | 2.38 | 2.35 | 2.24 |
 
-The planted faults are caught: the sampling PMOS driven by track, drawn alike in the gate's schematic and layout, fails slot_memory; half of the comparator's input device M1 with its drain on the tail, in the comparator's layout, fails dnl; bits 6 and 7 exchanged in the array fail LVS of cdac; one half of a latch NMOS gated by the wrong output fails LVS of comparator; and the tag taken from ant_en at the output edge fails logic_bench.
+The planted faults are caught: the sampling PMOS driven by track, drawn alike in the gate's schematic and layout, fails slot_memory; half of the comparator's input device M1 with its drain on the tail, in the comparator's layout, fails dnl; bits 6 and 7 exchanged in the array fail LVS of cdac; one half of a latch NMOS gated by the wrong output fails LVS of comparator; the tag taken from ant_en at the output edge fails logic_bench, and so does a new antenna count applied at the next edge instead of at the kept c3 edge.
 
-The late weights design the gain error out: -0.02% to +0.12% against 0.3% on Magic's extraction, which is the sign-off's. KLayout-PEX's 2.5D engine (`make kpex`) puts 16.7 fF more on the array's top plate, which would read about 0.2% higher, 0.32% at fast_hot (doc/failures/gain_error_over_target.md). The converter runs to its end at the fast corners and the three crossings with the solver's tolerance moved both ways and the clock shifted by 5 ps (`make perturbation`, doc/crossings.md). The pending list holds the array's top-plate budget, the sampling gate's LVS (signoff cannot read the kit's isolbox), the boundary stdcells' layouts, two stretch figures of the comparator's offset, and the work that is not built yet (modes, logic power, the assembled core, eight antennas, the reference buffer).
+The late weights design the gain error out: -0.02% to +0.12% against 0.3% on Magic's extraction, which is the sign-off's. KLayout-PEX's 2.5D engine (`make kpex`) puts 16.7 fF more on the array's top plate, which would read about 0.2% higher, 0.32% at fast_hot (doc/failures/gain_error_over_target.md). The converter runs to its end at the fast corners and the three crossings with the solver's tolerance moved both ways and the clock shifted by 5 ps (`make perturbation`, doc/crossings.md). The pending list holds the array's top-plate budget, the sampling gate's LVS (signoff cannot read the kit's isolbox), the boundary stdcells' layouts, two stretch figures of the comparator's offset, the logic's standby power (0.76 uW against a 0.55 uW stretch row), and the work that is not built yet (the assembled core, eight antennas, the reference buffer).
+
+The Walden figure is 9.7 fJ per conversion step at tt for the analog core and 36.5 fJ with the logic, and 13.9 and 50.4 fJ at fast_hot, the worst corner (datasheet, Power).
 
 ![four slots at tt](doc/slots4_tt.png)
 

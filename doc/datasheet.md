@@ -76,7 +76,7 @@ ant_count and en are read at the c3 edge of a kept conversion, the edge where th
 
 ## Performance
 
-Each row of the specification and of the project's own design budgets, with its limit and its figure at each corner, as the CI run of `signoff run` printed it (`make test` in a fresh clone of commit aeb6cc3, every configuration). "Extracted leaves" means every analog leaf drawn and extracted by Magic with its wiring capacitance (the gate by the project's own extraction), with estimated wire loads on the nets between the leaves and the kit's boundary stdcells as schematics. "Extracted block" is a leaf alone in its own configuration. The model rows are figures of the real-number model, whose parameters come from block simulations of that netlist at the same corner and seed. Rows marked stretch are printed and gate nothing.
+Each row of the specification and of the project's own design budgets, with its limit and its figure at each corner, as the CI run of `signoff run` printed it (`make test` in a fresh clone of commit 08c548d, every configuration). "Extracted leaves" means every analog leaf drawn and extracted by Magic with its wiring capacitance (the gate by the project's own extraction), with estimated wire loads on the nets between the leaves and the kit's boundary stdcells as schematics. "Extracted block" is a leaf alone in its own configuration. The model rows are figures of the real-number model, whose parameters come from block simulations of that netlist at the same corner and seed. Rows marked stretch are printed and gate nothing.
 
 <!-- rows: written by doc/datasheet_table.py from the CI run; edit that, not this table -->
 Configuration `signoff/ortolan_slot.toml`:
@@ -97,16 +97,24 @@ Configuration `signoff/ortolan_slot.toml`:
 | sndr_stretch | at least 56 dB (stretch) | 58.76 | 58.69 | 58.87 | 58.06 | model, characterized on the extracted leaves (model) |
 | logic_bench | at most 0 checks | 0 |  |  |  | logic (rtl_bench) |
 | logic_reset | at most 0 outputs | 0 |  |  |  | logic (rtl_reset) |
-| flow_setup_slow | at least 0 ns | 9.614 |  |  |  | logic (flow) |
-| flow_hold_slow | at least 0 ns | 0.38 |  |  |  | logic (flow) |
-| flow_setup_fast | at least 0 ns | 9.842 |  |  |  | logic (flow) |
-| flow_hold_fast | at least 0 ns | 0.1315 |  |  |  | logic (flow) |
+| flow_setup_slow | at least 0 ns | 9.722 |  |  |  | logic (flow) |
+| flow_hold_slow | at least 0 ns | 0.322 |  |  |  | logic (flow) |
+| flow_setup_fast | at least 0 ns | 9.885 |  |  |  | logic (flow) |
+| flow_hold_fast | at least 0 ns | 0.1013 |  |  |  | logic (flow) |
 | flow_violations | at most 0 violations | 0 |  |  |  | logic (flow) |
-| decision_time | at most 150 ns | 32.23 | 79.26 | 140.1 | 18.95 | extracted leaves (decision) |
-| four_slots_low_supply | at most 3 LSB |  |  |  | 0 at fast_hot vdd=1.08 | extracted leaves (slots4) |
+| count_change_codes | at most 3 LSB | 0 |  |  |  | extracted leaves (count_change) |
+| count_change_tags | at most 0 codes | 0 |  |  |  | extracted leaves (count_change) |
+| count_change_sequence | at most 0 conversions | 0 |  |  |  | extracted leaves (count_change) |
+| slot_memory_one_antenna | at most 0.78 mV | 7.58e-05 | 0.004281 | 0.0164 | 2.614e-05 | extracted leaves (memory_one) |
+| one_antenna_codes | at most 3 LSB (stretch) | 0 | 0 | 0 | 0 | extracted leaves (memory_one) |
+| one_antenna_tags | at most 0 codes (stretch) | 0 | 0 | 0 | 0 | extracted leaves (memory_one) |
+| standby_analog_power | at most 0.1 uW (stretch) | 0.0009672 | 0.001019 | 5.298e-05 | 0.06877 | extracted leaves (standby) |
 | four_slots_ends | at most 3 LSB | 0 | 0 | 0 | 0 | extracted leaves (slots4_ends) |
 | four_slots_ends_stretch | at most 1 LSB (stretch) | 0 | 0 | 0 | 0 | extracted leaves (slots4_ends) |
 | overrange_recovery | at most 3 LSB | 0 | 0 | 0 | 0 | extracted leaves (overrange) |
+| four_slots_low_supply | at most 3 LSB |  |  |  | 0 at fast_hot vdd=1.08 | extracted leaves (slots4) |
+| budget_offset_drift | at most 0.39 mV (stretch) | 0.4859 (sigma of 10 samples) |  |  |  | extracted leaves (offset_cm) |
+| decision_time | at most 150 ns | 32.23 | 79.26 | 140.1 | 18.95 | extracted leaves (decision) |
 | gain_error | at most 0.3 % | 0.04919 | 0.01964 | 0.02067 | 0.1198 | extracted leaves (topplate_cap) |
 | gain_error_stretch | at most 0.2 % (stretch) | 0.04919 | 0.01964 | 0.02067 | 0.1198 | extracted leaves (topplate_cap) |
 | converted_gain_error | at most 0.3 % (stretch) | 0 | 0 | 0 | 0 | extracted leaves (slots4_ends) |
@@ -114,7 +122,12 @@ Configuration `signoff/ortolan_slot.toml`:
 | budget_settling_tau | at most 109 ns (stretch) | 49.21 | 67.87 | 78.01 | 39.41 | extracted leaves (tracking_tau) |
 | budget_tracking_flatness | at most 30 ns (stretch) | 10.7 | 19.15 | 28.41 | 5.351 | extracted leaves (ron_sweep) |
 | budget_injection | at most 0.3 LSB (stretch) | 0.1585 | 0.07555 | 0.036 | 0.2402 | extracted leaves (injection) |
-| budget_offset_drift | at most 0.39 mV (stretch) | not run | | | | |
+| logic_power | at most 4 uW | 3.795 |  |  |  | logic (flow) |
+| clock_gate_setup_slow | at least 0 ns | 414.4 |  |  |  | logic (flow) |
+| clock_gate_hold_slow | at least 0 ns | 0.322 |  |  |  | logic (flow) |
+| clock_gate_setup_fast | at least 0 ns | 415.6 |  |  |  | logic (flow) |
+| clock_gate_hold_fast | at least 0 ns | 0.1013 |  |  |  | logic (flow) |
+| standby_logic_power | at most 0.55 uW (stretch) | 0.7613 |  |  |  | logic (flow) |
 
 Configuration `signoff/cdac.toml`:
 
@@ -148,6 +161,12 @@ Configuration `signoff/sr_latch.toml`:
 | row | limit | tt | slow_hot | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|---|
 | load_imbalance | at most 5 % | 7.53e-05 | 0.0002263 | 5.51e-06 | 7.376e-05 | extracted block (load_imbalance) |
+
+Configuration `signoff/late_join.toml`:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|---|
+| join_topside | at most 3.5 fF | 2.295 | 2.379 | 2.348 | 2.242 | extracted block (late_join_topside) |
 <!-- end of rows -->
 
 ### Gain and offset
@@ -165,16 +184,51 @@ The second row adds the 16.7 fF by which KLayout-PEX's 2.5D engine (klayout-pex 
 
 ## Power
 
-| supply | tt | from |
+| supply | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| avdd (sampling gates, comparator, SR latch, late nodes, leakage) | 0.71 uW | 0.54 uW | 0.50 uW | 1.18 uW | slots4, extracted leaves |
+| vref (bottom-plate drivers and the array's charge) | 0.67 uW | 0.72 uW | 0.72 uW | 0.62 uW | slots4, extracted leaves |
+| analog total (the 5 uW row is at tt) | 1.38 uW | 1.26 uW | 1.21 uW | 1.81 uW | slots4, extracted leaves |
+| logic, four antennas at 2.4 MHz | 3.80 uW | 3.27 uW | 3.27 uW | 4.78 uW | flow, routed sar_ctrl |
+| boundary stdcells on dvdd | 0.19 uW | 0.15 uW | 0.14 uW | 0.65 uW | slots4, kit SPICE netlists |
+
+The analog and boundary figures come from slots4, and the logic figures from the flow, in the CI run of commit 08c548d. The logic figures come from OpenROAD's power analysis of the routed netlist with the switching of a gate-level Icarus run over two frames, at the kit's typical Liberty (1.2 V, 25 C) for tt, its slow Liberty (1.08 V, 125 C) for both slow corners and its fast Liberty (1.32 V, -40 C) for fast_hot. The Liberty has no 85 C fast corner, so the fast_hot logic leakage is that of -40 C. The logic row is the project's own, at most 4 uW at typical Liberty. It is not part of the analog row.
+
+Every register of sar_ctrl is clocked through the kit's clock gate (sg13g2_lgcp_1) on the edges where it may load, and only 8 of its 51 flip-flops see every edge. Before the gates the logic drew 10.0 uW. The attempts that led here are in doc/logic_power.md.
+
+| clock domain | flip-flops | edges a conversion |
 |---|---|---|
-| avdd (sampling gates, comparator, SR latch, late nodes, leakage) | 0.71 uW | slots4, extracted leaves |
-| vref (bottom-plate drivers and the array's charge) | 0.67 uW | slots4, extracted leaves |
-| analog total, the 5 uW row | 1.38 uW | slots4, extracted leaves |
-| logic (sar_ctrl at 2.4 MHz, routed, typical Liberty) | 10.0 uW | flow, activity of two frames of the routed netlist in Icarus |
+| clk, free (reset and en synchronizers) | 4 | 12 |
+| gate_run (cycle counter, Gray-coded) | 4 | 12, none in standby |
+| gate_phase (track, valid, kept) | 3 | 3 |
+| gate_word, below gate_phase (code, tag) | 12 | 1 in a kept conversion |
+| gate_ring, below gate_early (ring, count, sample tag, next kind) | 10 | 1 in a kept conversion |
+| bits[k]_gate, below gate_early or gate_late (dp[k], dn[k]) | 2 each | 1 |
 
-The logic figure comes from OpenROAD's power analysis of the routed netlist with the switching of a gate-level run. It is printed and not part of the analog row. The boundary stdcells between the logic and the core took 0.19 uW of dvdd in slots4.
+### Standby
 
-The Walden figure of merit, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02, is 9.7 fJ per conversion step at tt for the analog power alone (model SNDR 58.76 dB, ENOB 9.47), and 80 fJ per step with the logic's power added.
+| supply | tt | slow_hot | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| avdd | 0.85 nW | 0.92 nW | 0.04 nW | 60.9 nW | standby, extracted leaves |
+| vref | 0.12 nW | 0.10 nW | 0.01 nW | 7.9 nW | standby, extracted leaves |
+| analog total (the project's own stretch target 100 nW) | 0.97 nW | 1.02 nW | 0.05 nW | 68.8 nW | standby, extracted leaves |
+| dvdd (boundary stdcells) | 55 nW | 36 nW | 30 nW | 472 nW | standby, kit SPICE netlists |
+| logic, clock running | 0.76 uW, leakage 0.06 uW | | | | flow, routed sar_ctrl, typical Liberty |
+
+The analog figures are averages over 24 clock cycles from 2 us after the last valid, with the clock running, in a transient that converts one dwell first and stops after it (the CI run of commit 08c548d). The logic in standby draws leakage plus 0.70 uW, more than the plan's 0.5 uW, because its four synchronizer flip-flops stay on the free clock and take 0.60 uW between them.
+
+### Figure of merit
+
+The Walden figure, P / (2^ENOB x fs) with ENOB = (SNDR - 1.76) / 6.02 and fs = 200 kS/s, uses the model's SNDR of the worst antenna and the powers above, all from the CI run of commit 08c548d. The boundary stdcells are left out.
+
+| corner | SNDR | analog only | analog and logic |
+|---|---|---|---|
+| tt | 58.76 dB | 9.7 fJ | 36.5 fJ |
+| slow_hot | 58.69 dB | 9.0 fJ | 32.2 fJ |
+| slow_cold | 58.87 dB | 8.5 fJ | 31.2 fJ |
+| fast_hot, the worst | 58.06 dB | 13.9 fJ | 50.4 fJ |
+
+With the logic's 10.0 uW before the clock gates the figure at tt was 80 fJ.
 
 ## Model
 
@@ -187,7 +241,7 @@ The chip-level model is the unchanged sar_ctrl around a real-number SystemVerilo
 
 `model/characterize.py` measures every parameter at the corner and seed of the run (Ron, held error with the late node joined, capacitance matrix of the array, late weights through the join gates, top-plate capacitance sampled and joined, driver settling, comparator offsets through the join gates, noise and delay). It takes about a minute of one core. The model then runs in Verilator, about 5 s for a record of 4096 samples an antenna.
 
-Where the SNDR goes: the model bench prints the worst antenna's SNDR with each error term switched off in turn (clean-clone CI run of commit aeb6cc3, model bench, dB).
+Where the SNDR goes: the model bench prints the worst antenna's SNDR with each error term switched off in turn (clean-clone CI run of commit 08c548d, model bench, dB).
 
 | term switched off | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -230,15 +284,15 @@ The other drawn leaves at one scale, named and with a 10 um bar, from their buil
 
 ![DNL and INL](model_dnl.png)
 
-DNL and INL of the model for the mismatch seed with the largest DNL, from the CI run of model_dnl on commit aeb6cc3 (model with the extracted array's weights and the comparator's offsets at that seed, code density of a ramp, 128 hits a code).
+DNL and INL of the model for the mismatch seed with the largest DNL, from the CI run of model_dnl on commit 08c548d (model with the extracted array's weights and the comparator's offsets at that seed, code density of a ramp, 128 hits a code).
 
 ![spectrum](model_spectrum.png)
 
-Spectrum of the worst antenna at the corner with the lowest SNDR, from the CI run of the model bench on commit aeb6cc3 (model, 4096 samples at 25 kS/s, 1639 cycles).
+Spectrum of the worst antenna at the corner with the lowest SNDR, from the CI run of the model bench on commit 08c548d (model, 4096 samples at 25 kS/s, 1639 cycles).
 
 ![four slots at tt](slots4_tt.png)
 
-The four-slot run at tt from the CI run of slots4 on commit aeb6cc3 (transistors with every leaf extracted, logic in co-simulation). Each dwell holds a blanking and a kept conversion, and the enables rotate one cycle after the kept sample.
+The four-slot run at tt from the CI run of slots4 on commit 08c548d (transistors with every leaf extracted, logic in co-simulation). Each dwell holds a blanking and a kept conversion, and the enables rotate one cycle after the kept sample.
 
 ![Ron of sample_tg](ron_sweep.png)
 
@@ -256,4 +310,7 @@ On-resistance of one sampling gate against input voltage at the four corners, fr
 - The model's characterization takes the driver pull-up with the plates floating rather than while tracking, the comparator delay after the operating point rather than after an opposite decision, and one averaged top-plate parasitic with no voltage dependence.
 - The flow's violations figure counts the router's DRC, antennas and unrouted nets. KLayout DRC and LVS of the routed logic were not run, and OpenSTA sets up no clock-gating check on the OR that makes cmp_clk.
 - The reset test runs the routed netlist at typical delays only, and Icarus models no recovery violation or metastability.
-- Not built yet: the antenna-count and standby modes, the logic's power at 4 uW, the assembled core, the eight-antenna sequence and the reference buffer.
+- The ring rotates at the c3 edge of a kept conversion, while that conversion still decides bits 8 to 0, and the next antenna's level reaches the held top plates through the sampling gates' off-state capacitance. In the one-antenna run the residues moved with the input step by 3.6e-4 of it at tt and 5.7e-4 at fast_hot, while the sampled values stayed put. A full-scale step from +0.8 V to -0.8 V therefore shifts a kept code's last decisions by up to 0.37 LSB at tt and 0.58 LSB at fast_hot. No row sees it, because the memory rows judge the sampled value, and it moves a code only near a transition. The model leaves it out.
+- In standby the logic draws leakage plus 0.70 uW against the plan's 0.5 uW (a stretch row, in the pending list).
+- The mode benches run the dvdd of the boundary stdcells only, because the co-simulated logic draws no current.
+- Not built yet: the assembled core, the eight-antenna sequence and the reference buffer.

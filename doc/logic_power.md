@@ -1,6 +1,6 @@
 # Logic power of sar_ctrl
 
-sar_ctrl now draws 3.80 uW at 2.4 MHz in four-antenna use, routed, at typical Liberty with the switching of a gate-level run of the routed netlist (`make flow` on commit 9cc1769). That is below the 4 uW target of R4-3 and B-4. Before clock gating it drew 10.0 uW, and the first gated version 5.2 uW. The attempts below were run before the one-antenna reload started a blanking conversion (one more comparison on the ring's enable), and after that change the same flow gives 3.80 uW with 193 cells, against 3.66 uW with 191.
+sar_ctrl now draws 3.80 uW at 2.4 MHz in four-antenna use, routed, at typical Liberty with the switching of a gate-level run of the routed netlist (`make flow` on commit 9cc1769, and the same figure in the clean-clone CI run of 08c548d). That is below the 4 uW target of R4-3 and B-4. Before clock gating it drew 10.0 uW, and the first gated version 5.2 uW. The attempts below were run before the one-antenna reload started a blanking conversion (one more comparison on the ring's enable), and after that change the same flow gives 3.80 uW with 193 cells, against 3.66 uW with 191.
 
 ## Clock structure
 

@@ -42,6 +42,8 @@ The one-antenna kept codes are 512, 512, 512, 1023, 512, 0, 512 at every corner,
 
 These runs use the co-simulation library built from the merged logic of commit 9cc1769 (one gate per decision bit, Gray-coded counter). A first set on the library of the commit before (cf68d1d) printed the same figures to every printed digit, and is kept in `build/modes_benches/old_logic/`. One run of that set, standby at fast_hot with reltol 5e-5, did not start, because the library was being rebuilt when ngspice loaded it ("d_cosim failed to load simulation binary").
 
+The standby figures above come from a first deck in which en fell at 17.05 us. The deck was then shortened so that en falls at 7.05 us and the run ends at 25 us, because CI had gone over its time. The clean-clone CI run of commit 08c548d, on the shortened deck, gave standby_analog_uw = 0.00097, 0.0010, 0.000053 and 0.0688 uW and standby_dvdd_uw = 0.055, 0.036, 0.030 and 0.472 uW at tt, slow_hot, slow_cold and fast_hot, with code 961 and tag 0 held.
+
 ## Runs off the corners and perturbed
 
 The off-corner runs use fast devices at the high supply, -40 C and wcs passives (fast_wcs of `make crossings_config`), through `build/modes_benches/configs/crossings.toml`, a copy of the configuration that includes the crossings' limits. The perturbed runs use copies with reltol 2e-4 or 5e-5 in the spice options, or copies of the decks whose include starts the clock 5 ps later (`configs/clock_5ps/`). memory_one and standby are perturbed at fast_hot, the corner where converter runs have stopped before, and count_change at tt, its one corner. Kept codes and plates are compared with the run at the same corner as CI runs it by `compare()` of `benches/perturbation.py` (codes away from a transition, sampled differential and last residue within 0.1 LSB).
@@ -68,3 +70,5 @@ Every run reached its end.
 The last residue of a conversion moves with the input step that the next slot brings during its hold, although its sampled differential does not. In the one-antenna run the five zero conversions all sample 0.0043 mV at tt and all give code 512, but their residue 10 ns before decision 0 is -1.48, -1.48, -1.19, -1.77 and -1.48 mV. The two that differ are the zeros during which the input steps to +0.8 V and to -0.8 V at c3, and the shift is +0.29 and -0.29 mV. A diagnostic copy of the deck (`build/modes_benches/diag/`, run diag_memory_one_tt) shows the comparator's tail at the same voltage before decisions 9 and 0 in every zero conversion, so the charge comes in through the sampling gates while they are off. The feedthrough is 3.6e-4 of the differential step at tt and 5.7e-4 at fast_hot.
 
 In four-antenna use the ring rotates at c3 of every kept conversion, after decision 9, so decisions 8 to 0 of a kept code see a shift of that fraction of the step to the next antenna's level. A step from +0.8 V to -0.8 V gives 0.58 mV (0.37 LSB) at tt and 0.91 mV (0.58 LSB) at fast_hot. The count-change run shows it too: the kept codes of antenna 0 read 0.88 mV of residue where antenna 0 follows and 0.38 mV where antenna 1 (1.39 V lower) follows. The slot memory rows judge the sampled differential only, so they do not see this crosstalk. It moves a code only for an input near a transition, and every code error of these benches is 0.
+
+The shortened standby deck was run again off the corners and perturbed (folders `short_standby_*`), and every run reached its end: fast_wcs 0.00131 uW analog and 0.098 uW dvdd, and at fast_hot 0.068765 uW analog with reltol 2e-4, with reltol 5e-5 and with the clock 5 ps later, dvdd 0.471 to 0.474 uW.
