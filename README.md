@@ -92,7 +92,7 @@ The planted faults are caught: the sampling PMOS driven by track, drawn alike in
 
 The late weights design the gain error out: -0.02% to +0.12% against 0.3% on Magic's extraction, which is the sign-off's. KLayout-PEX's 2.5D engine (`make kpex`) puts 16.7 fF more on the array's top plate, which would read about 0.2% higher, 0.32% at fast_hot (doc/failures/gain_error_over_target.md). The converter runs to its end at the fast corners and the three crossings with the solver's tolerance moved both ways and the clock shifted by 5 ps (`make perturbation`, doc/crossings.md). The pending list holds the array's top-plate budget, the sampling gate's LVS (signoff cannot read the kit's isolbox), the boundary stdcells' layouts, two stretch figures of the comparator's offset, the logic's standby power (0.76 uW against a 0.55 uW stretch row), and the work that is not built yet (the assembled core, eight antennas, the reference buffer).
 
-The Walden figure is 9.7 fJ per conversion step at tt for the analog core and 36.5 fJ with the logic, and 13.9 and 50.4 fJ at fast_hot, the worst corner (datasheet, Power).
+The Walden figure is 9.7 fJ per conversion step at tt for the analog core and 36.5 fJ with the logic, and 13.9 and 50.4 fJ at fast_hot, the worst corner, from the CI run of commit 08c548d: the model's SNDR, the analog power of slots4 on the extracted leaves, and the logic power of the flow on the routed sar_ctrl (datasheet, Power).
 
 ![four slots at tt](doc/slots4_tt.png)
 
