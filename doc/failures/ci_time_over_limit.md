@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first clean-clone `.ci/run` with the mode benches (commit ecb0a24's parent 4d5de17) passed every check but took 2828 s, over the 45 minutes that CI may take on 8 cores.
+The first clean-clone `.ci/run` with the mode benches (commit 4d5de17) passed every check but took 2828 s, over the 45 minutes that CI may take on 8 cores.
 
 ## Cause
 
